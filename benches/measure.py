@@ -1,0 +1,163 @@
+"""Measurements of the converter benches: the figures that the decks' post scripts print.
+
+Product code, with tests in tests/test_measure.py. Every function raises MeasureError on an input it cannot
+judge (missing, garbled, too short), so a bench whose output is damaged fails instead of passing.
+"""
+import math
+import re
+from pathlib import Path
+
+LSB = 1.0 / 256          # 1.0 V differential full scale, 8 bits
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_figures(log_text, prefix):
+    """{K: value} from lines 'PREFIX_K = value' (ngspice meas output) of a run log."""
+    found = {}
+    for match in re.finditer(rf"(?m)^\s*{re.escape(prefix)}_(\d+)\s*=\s*(\S+)", log_text):
+        try:
+            found[int(match[1])] = float(match[2])
+        except ValueError as error:
+            raise MeasureError(f"unreadable value in '{match[0].strip()}'") from error
+    if not found:
+        raise MeasureError(f"no {prefix}_K lines in the run log")
+    if sorted(found) != list(range(len(found))):
+        raise MeasureError(f"{prefix}_K lines are not numbered 0..{len(found) - 1}: {sorted(found)}")
+    return [found[k] for k in range(len(found))]
+
+
+def static_errors(codes, vins):
+    """Best-fit offset and the largest error left after removing it, both in LSB.
+
+    The ideal code of an input v (V, differential) is v/LSB + 127.5: the middle of code c spans
+    [(c-128) LSB, (c-127) LSB). The offset is the least-squares one (the mean error)."""
+    if len(codes) != len(vins) or len(codes) < 2:
+        raise MeasureError(f"{len(codes)} codes against {len(vins)} input levels")
+    for code in codes:
+        if not (0 <= code <= 255) or abs(code - round(code)) > 0.02:
+            raise MeasureError(f"code {code} is not a whole number 0..255 (an output bit undecided?)")
+    errors = [round(c) - (v / LSB + 127.5) for c, v in zip(codes, vins)]
+    offset = sum(errors) / len(errors)
+    return max(abs(e - offset) for e in errors), offset
+
+
+def read_columns(path):
+    """ngspice wrdata with wr_singlescale and wr_vecnames: a header of names, then rows of numbers."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if len(names) < 2:
+        raise MeasureError(f"{path}: no header of vector names")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        try:
+            row = [float(x) for x in line.split()]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: not a row of numbers") from error
+        if len(row) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(row)} values for {len(names)} names")
+        rows.append(row)
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: too few rows")
+    return {name: [row[i] for row in rows] for i, name in enumerate(names)}
+
+
+def edges(time, values, level, rising):
+    """Times where values cross level upwards (rising) or downwards, by linear interpolation."""
+    found = []
+    for i in range(1, len(time)):
+        a, b = values[i - 1], values[i]
+        if (a < level <= b) if rising else (a > level >= b):
+            found.append(time[i - 1] + (level - a) * (time[i] - time[i - 1]) / (b - a))
+    return found
+
+
+def crossing_margins(time, latch, phase2, deadline, level, start, stop):
+    """Margins (s) of one stage: for each phase 2 that begins within [start, stop], the time from the latched
+    crossing to the next stage's sampling instant (the deadline signal's falling edge within that phase 2 or
+    just after it). A phase 2 with no crossing counts from its own end, so it comes out negative."""
+    rises, falls = edges(time, phase2, level, True), edges(time, phase2, level, False)
+    crossings, samples = edges(time, latch, level, True), edges(time, deadline, level, False)
+    margins = []
+    for rise in (r for r in rises if start <= r <= stop):
+        end = next((f for f in falls if f > rise), None)
+        if end is None:
+            raise MeasureError(f"phase 2 starting at {rise:.4g} s has no end in the record")
+        sample = next((s for s in samples if rise < s <= end + 2e-9), None)
+        if sample is None:
+            raise MeasureError(f"no sampling instant of the next stage near the phase 2 ending at {end:.4g} s")
+        cross = next((c for c in crossings if rise <= c <= end), end)
+        margins.append(sample - cross)
+    if not margins:
+        raise MeasureError(f"no phase 2 starts between {start:.4g} and {stop:.4g} s")
+    return margins
+
+
+def least(values_by_name):
+    """The smallest value and where it is, over {name: [values]}."""
+    name, index, value = min(((n, i, v) for n, vs in values_by_name.items() for i, v in enumerate(vs)),
+                             key=lambda item: item[2])
+    if math.isnan(value):
+        raise MeasureError(f"{name}[{index}] is not a number")
+    return value, name, index
+
+
+def residue_error_pct(residues, counts, vins, vref=0.5, full_scale=1.0):
+    """Stage residue error after a best-fit offset, in % of the residue's full scale.
+
+    Ideal residue = 4 vin - D Vref, with D = (comparator bits set) - 3 read from the stage's own comparators, so
+    their offsets are not errors of the residue. Returns (worst error %, fitted offset in V)."""
+    if not (len(residues) == len(counts) == len(vins)) or len(vins) < 2:
+        raise MeasureError(f"{len(residues)} residues, {len(counts)} counts, {len(vins)} inputs")
+    for count in counts:
+        if not (0 <= count <= 6) or abs(count - round(count)) > 0.02:
+            raise MeasureError(f"comparator count {count} is not a whole number 0..6")
+    errors = [r - (4 * v - (round(n) - 3) * vref) for r, n, v in zip(residues, counts, vins)]
+    offset = sum(errors) / len(errors)
+    return 100 * max(abs(e - offset) for e in errors) / full_scale, offset
+
+
+def sndr_db(codes, signal_bin):
+    """SNDR (dB) of a coherent record: signal power in its bin against every other bin but DC, up to Nyquist."""
+    n = len(codes)
+    if n < 8 or n % 2 or not (0 < signal_bin < n // 2):
+        raise MeasureError(f"a record of {n} codes cannot carry a signal in bin {signal_bin}")
+    mean = sum(codes) / n
+    power = []
+    for k in range(n // 2 + 1):
+        re_part = sum((c - mean) * math.cos(2 * math.pi * k * i / n) for i, c in enumerate(codes))
+        im_part = sum((c - mean) * math.sin(2 * math.pi * k * i / n) for i, c in enumerate(codes))
+        power.append(re_part * re_part + im_part * im_part)
+    power[n // 2] /= 2  # the Nyquist bin has no mirror image
+    signal = power[signal_bin]
+    rest = sum(power[1:]) - signal
+    if signal <= 0:
+        raise MeasureError("no signal in its bin")
+    if rest <= 0:
+        return float("inf")
+    return 10 * math.log10(signal / rest)
+
+
+def settle_cycles(levels, share=0.95):
+    """Start-up: the first clock cycle (counted from 1) from which the boosted gate's level at the end of each
+    track phase stays at or above `share` of its steady level, the last cycle's."""
+    if len(levels) < 3:
+        raise MeasureError(f"{len(levels)} cycles are too few to tell a steady level")
+    steady = levels[-1]
+    if not steady > 0:
+        raise MeasureError(f"steady level {steady} is not positive: the switch never boosted")
+    first = len(levels)
+    for k in range(len(levels) - 1, -1, -1):
+        if levels[k] < share * steady:
+            break
+        first = k + 1
+    if first > len(levels) - 2:
+        raise MeasureError("the level has not settled before the record ends")
+    return first

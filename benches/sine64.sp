@@ -1,0 +1,23 @@
+* sine64: the whole converter on transistors converts a 64-sample coherent sine (bin 29 of 64 at 40 MS/s, so
+* 18.125 MHz, near Nyquist; 0.9 V differential peak, -0.9 dBFS), with the alignment logic acting during the run.
+* Prints the 64 codes c_K; the post script (sine64_post.py) prints sndr_tr_db, the transistors' SNDR. This is the
+* transistor half of the model-agreement row: the model half is not built yet.
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include cells.inc
+.include converter.inc
+.param fin={29/64*40e6}
+vinps vps 0 sin({vcm} 0.45 {fin} 0 0 17)
+vinns vns 0 sin({vcm} -0.45 {fin} 0 0 17)
+
+.options method=gear reltol=1e-3
+.control
+set num_threads=1
+save v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) v(o7)
+tran 50p 1805n uic
+let code = o0 + 2*o1 + 4*o2 + 8*o3 + 16*o4 + 32*o5 + 64*o6 + 128*o7
+.include ../tests/cases/sine64_meas.inc
+quit
+.endc
+.end

@@ -1,0 +1,59 @@
+Design notes: failures met and their fixes
+==========================================
+
+Each design failure met while building the converter, with its cause and fix. Block-level failures are in each
+block's note (doc/blocks/); these are the ones met at the levels above and in the benches.
+
+1. Every output code doubled its stage-1 step on alternate levels
+-----------------------------------------------------------------
+
+Seen: the first whole-converter staircase at tt gave codes 18, 66, 50, 98, 83, ... against 6, 22, 38, 54, 71: a
+constant shift and an extra 32 (one stage-1 step) on every second level, while the comparator bits read from the
+same run added up to the right codes (2, 18, 34, 50, 66, 83, 99).
+
+Cause: the digital bridge into the alignment logic had a band between its low and high input thresholds
+(0.4 and 0.6 VDD), which XSPICE reads as "unknown". Each clock edge went 0 -> x -> 1, and Verilog counts both
+0 -> x and x -> 1 as rising edges, so every register of zc_align clocked twice per edge: the pipeline lost a stage,
+the output came one half-cycle early and stage 1's code came from the next sample. Found by replaying the recorded
+comparator outputs into the logic with a print at each clock edge: every edge appeared twice, ~20 ps apart.
+
+Fix: one threshold for the bridge (in_low = in_high = VDD/2); the replay then gave 2, 18, 34, 50, 66.
+
+2. A mismatch sample had no operating point
+--------------------------------------------
+
+Seen: one of the five staircase mismatch samples at tt stopped at "timestep too small" in the initial operating
+point; with a 1 Tohm shunt on every node, source stepping found one after 5.5 minutes.
+
+Cause: the converter holds many bistable and floating nodes (StrongARM latches, SR latches, capacitor-only summing
+nodes and bottom plates); a mismatch draw left the Newton iteration without a path.
+
+Fix: the converter benches start from all-zero nodes (uic) with the supply, references and bias ramped up in
+1 ns, as at power-up, and warm up for four cycles before the first level; the bias lines settle within about
+80 ns. No operating point is computed.
+
+3. The crossing waveforms were not written
+------------------------------------------
+
+Seen: the staircase's post script found no crossings record; ngspice had stopped at "no such vector
+xadc.xs1.xcore.p2".
+
+Cause: a port of stage_core is named in ngspice by the net it joins one level up (xadc.xs1.p2), not inside the
+subcircuit.
+
+Fix: the bench saves the phases by their stage-level names.
+
+4. The ramp's rate drifts over the crossing span
+------------------------------------------------
+
+Seen: the first ramp (cascode gates switched by ren) drifted 9 % (outp) and 21 % (outn) in rate over the
+crossing span against a 1 % budget, and its N side ran at half rate at ss_cold.
+
+Cause, and the cuts tried: the three cuts and their figures are in the ramp's block note. Switching the output
+devices per cycle disturbs their high-impedance gate lines, which recover over tens of ns; a plain low-voltage
+cascode has too little output resistance at the main devices' 0.1 V of drain headroom.
+
+Fix so far: the third cut keeps the main devices and regulated cascodes on and steers their current between the
+output and a dump node. Its rate still moves 3.5 % (outp) and 1.9 % (outn) over the span at tt, and its
+120 uA per side are static, so the energy per conversion of this cut does not fall with the clock: both stay open
+(signoff/pending).
