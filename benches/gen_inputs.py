@@ -65,12 +65,14 @@ def readout(count, header):
 
 
 def residue_readout(count, header):
-    """Stage 2 samples stage 1's residue of level K at its p1e falling edge after t0 + (K+1)*tper."""
+    """Stage 2 samples stage 1's residue of level K at its p1e falling edge after t0 + (K+1)*tper; the reference
+    difference at the converter's pins is read at the same instant."""
     lines = [header]
     for k in range(count):
         td = (T0 + k * TPER + TPER / 2 + 1e-9) * 1e9
         lines.append(f"meas tran r_{k} find vres when p1e2n=0.5 fall=1 td={td:.3f}n")
         lines.append(f"meas tran n_{k} find nbits when p1e2n=0.5 fall=1 td={td:.3f}n")
+        lines.append(f"meas tran ref_{k} find vref when p1e2n=0.5 fall=1 td={td:.3f}n")
         lines.append(f"meas tran vin_{k} find vind at={(T0 + k * TPER + TPER / 2) * 1e9:.3f}n")
     return "\n".join(lines) + "\n"
 

@@ -109,17 +109,22 @@ def least(values_by_name):
     return value, name, index
 
 
-def residue_error_pct(residues, counts, vins, vref=0.5, full_scale=1.0):
+def residue_error_pct(residues, counts, vins, vrefs=None, full_scale=1.0):
     """Stage residue error after a best-fit offset, in % of the residue's full scale.
 
     Ideal residue = 4 vin - D Vref, with D = (comparator bits set) - 3 read from the stage's own comparators, so
-    their offsets are not errors of the residue. Returns (worst error %, fitted offset in V)."""
-    if not (len(residues) == len(counts) == len(vins)) or len(vins) < 2:
-        raise MeasureError(f"{len(residues)} residues, {len(counts)} counts, {len(vins)} inputs")
+    their offsets are not errors of the residue, and Vref the reference difference that the stage itself sees at
+    each conversion (0.5 V where none is given). Returns (worst error %, fitted offset in V)."""
+    vrefs = [0.5] * len(vins) if vrefs is None else vrefs
+    if not (len(residues) == len(counts) == len(vins) == len(vrefs)) or len(vins) < 2:
+        raise MeasureError(f"{len(residues)} residues, {len(counts)} counts, {len(vins)} inputs, {len(vrefs)} references")
+    for vref in vrefs:
+        if not 0.4 < vref < 0.6:
+            raise MeasureError(f"reference difference {vref} V is not near 0.5 V")
     for count in counts:
         if not (0 <= count <= 6) or abs(count - round(count)) > 0.02:
             raise MeasureError(f"comparator count {count} is not a whole number 0..6")
-    errors = [r - (4 * v - (round(n) - 3) * vref) for r, n, v in zip(residues, counts, vins)]
+    errors = [r - (4 * v - (round(n) - 3) * vref) for r, n, v, vref in zip(residues, counts, vins, vrefs)]
     offset = sum(errors) / len(errors)
     return 100 * max(abs(e - offset) for e in errors) / full_scale, offset
 
@@ -161,3 +166,20 @@ def settle_cycles(levels, share=0.95):
     if first > len(levels) - 2:
         raise MeasureError("the level has not settled before the record ends")
     return first
+
+
+def run_post(name, figures):
+    """The body of a bench's post script: the run folder is the argument or $SIGNOFF_DIR; figures(folder, log)
+    returns the lines to print. Any missing or garbled input ends the script with a message and exit code 1."""
+    import os
+    import sys
+    try:
+        folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
+        log_path = folder / "run.log"
+        if not log_path.is_file():
+            raise MeasureError(f"{log_path} is missing")
+        for line in figures(folder, log_path.read_text(errors="replace")):
+            print(line)
+    except (MeasureError, KeyError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,6 +1,6 @@
 * residue: stage 1 converts 24 DC levels (4 mV either side of each sub-range edge and twelve more) while loaded
-* by stage 2; prints stage 1's differential residue when stage 2 samples it (r_K), its comparator count (n_K)
-* and the input (vin_K). The post script (residue_post.py) prints residue_err_pct after a best-fit offset.
+* by stage 2; prints stage 1's differential residue when stage 2 samples it (r_K), its comparator count (n_K),
+* the reference difference at the pins then (ref_K) and the input (vin_K). The post script (residue_post.py) prints residue_err_pct after a best-fit offset.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
@@ -54,9 +54,10 @@ ca6 a6 0 5f
 .options method=gear reltol=1e-3
 .control
 set num_threads=1
-save v(vdds) v(vps) v(vns) v(o1p) v(o1n) v(xs2.p1e) v(a1) v(a2) v(a3) v(a4) v(a5) v(a6)
+save v(vdds) v(vps) v(vns) v(vrefp) v(vrefn) v(o1p) v(o1n) v(xs2.p1e) v(a1) v(a2) v(a3) v(a4) v(a5) v(a6)
 tran 50p 705n uic
 let vres = v(o1p) - v(o1n)
+let vref = v(vrefp) - v(vrefn)
 let vind = v(vps) - v(vns)
 let p1e2n = v(xs2.p1e)/v(vdds)
 let hv = v(vdds)/2

@@ -2,47 +2,36 @@
 """Post script of the staircase bench: reads the deck's run.log and crossings.txt in $SIGNOFF_DIR (or the folder
 given as the argument) and prints max_err_lsb, offset_lsb and crossing_margin_ns (least over the three stages and
 every conversion of the record). Exits non-zero when anything it needs is missing or garbled."""
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, crossing_margins, least, read_columns, read_figures, static_errors  # noqa: E402
+from measure import MeasureError, crossing_margins, least, read_columns, read_figures, run_post, static_errors  # noqa: E402
 
 T0, TPER, LEVELS = 100e-9, 25e-9, 16  # as in gen_inputs.py
+STAGES = ((1, "v(xadc.xs1.xcore.xpg.q)", "v(xadc.xs1.p2)", "v(xadc.xs2.p1e)"),
+          (2, "v(xadc.xs2.xcore.xpg.q)", "v(xadc.xs2.p2)", "v(xadc.xs3.p1e)"),
+          (3, "v(xadc.xs3.xcore.xpg.q)", "v(xadc.xs3.p2)", "v(xadc.fp1e)"))
 
 
-def main(folder):
-    log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").is_file() else ""
-    if not log:
-        raise MeasureError(f"{folder}/run.log is missing or empty")
+def figures(folder, log):
     codes, vins = read_figures(log, "c"), read_figures(log, "vin")
     if len(codes) != LEVELS:
         raise MeasureError(f"{len(codes)} codes in the log, {LEVELS} expected")
     worst, offset = static_errors(codes, vins)
     cols = read_columns(folder / "crossings.txt")
-    time = cols["time"]
-    level = max(cols["v(xadc.xs1.p2)"]) / 2
-    margins = {}
-    for stage, latch, phase2, deadline in (
-            (1, "v(xadc.xs1.xcore.xpg.q)", "v(xadc.xs1.p2)", "v(xadc.xs2.p1e)"),
-            (2, "v(xadc.xs2.xcore.xpg.q)", "v(xadc.xs2.p2)", "v(xadc.xs3.p1e)"),
-            (3, "v(xadc.xs3.xcore.xpg.q)", "v(xadc.xs3.p2)", "v(xadc.fp1e)")):
-        for name in (latch, phase2, deadline):
+    for _, *names in STAGES:
+        for name in names:
             if name not in cols:
                 raise MeasureError(f"crossings.txt has no column {name}")
-        margins[f"stage{stage}"] = crossing_margins(time, cols[latch], cols[phase2], cols[deadline], level,
-                                                    T0, T0 + (LEVELS + 1) * TPER)
+    level = max(cols[STAGES[0][2]]) / 2
+    margins = {f"stage{stage}": crossing_margins(cols["time"], cols[latch], cols[phase2], cols[deadline], level,
+                                                 T0, T0 + (LEVELS + 1) * TPER)
+               for stage, latch, phase2, deadline in STAGES}
     margin, where, index = least(margins)
-    print(f"max_err_lsb = {worst:.4f}")
-    print(f"offset_lsb = {offset:.4f}")
-    print(f"crossing_margin_ns = {margin * 1e9:.4f}")
-    print(f"* least crossing margin: {where}, phase 2 number {index}; codes {[round(c) for c in codes]}")
+    return [f"max_err_lsb = {worst:.4f}", f"offset_lsb = {offset:.4f}", f"crossing_margin_ns = {margin * 1e9:.4f}",
+            f"* least crossing margin: {where}, phase 2 number {index}; codes {[round(c) for c in codes]}"]
 
 
 if __name__ == "__main__":
-    try:
-        main(Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"]))
-    except (MeasureError, KeyError, OSError) as error:
-        print(f"staircase_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("staircase_post", figures)

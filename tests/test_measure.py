@@ -160,6 +160,16 @@ def test_one_residue_error_found_in_either_position():
         assert 0.9 < worst < 1.2
 
 
+def test_residue_uses_the_reference_the_stage_sees():
+    counts = ideal_counts(RES_LEVELS)
+    vref = 0.4975
+    res = [4 * v - (n - 3) * vref for v, n in zip(RES_LEVELS, counts)]
+    assert m.residue_error_pct(res, counts, RES_LEVELS, [vref] * len(RES_LEVELS))[0] == pytest.approx(0, abs=1e-9)
+    assert m.residue_error_pct(res, counts, RES_LEVELS)[0] > 0.5     # judged against 0.5 V it reads a DAC error
+    with pytest.raises(m.MeasureError):
+        m.residue_error_pct(res, counts, RES_LEVELS, [0.05] * len(RES_LEVELS))
+
+
 def test_residue_inputs_that_do_not_fit_fail():
     with pytest.raises(m.MeasureError):
         m.residue_error_pct([0.1, 0.2], [3, 3], [0.0])
