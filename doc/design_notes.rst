@@ -57,3 +57,62 @@ Fix so far: the third cut keeps the main devices and regulated cascodes on and s
 output and a dump node. Its rate still moves 3.5 % (outp) and 1.9 % (outn) over the span at tt, and its
 120 uA per side are static, so the energy per conversion of this cut does not fall with the clock: both stay open
 (signoff/pending).
+
+Over-range cases (review finding R3)
+------------------------------------
+
+Run: ``make cases`` (benches/cases.sp at tt, schematic, 2026-12-19, run folder build/run/cases). Codes read from
+its log, each level one conversion, in order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - input (V differential)
+     - 0
+     - -0.65 (-130 %)
+     - -0.20
+     - +0.65 (+130 %)
+     - +0.20
+     - -0.65
+     - +0.65
+     - 0
+   * - ideal code (mid-code)
+     - 127.5
+     - 0 (clamped)
+     - 76.3
+     - 255 (clamped)
+     - 178.7
+     - 0
+     - 255
+     - 127.5
+   * - code
+     - 127
+     - 0
+     - 75
+     - 255
+     - 178
+     - 0
+     - 255
+     - 127
+
+Both over-range directions saturate (0 and 255, no wrap), the steps back into range convert normally, and the
+full-scale flip from -130 % to +130 % (D1 from -3 to +3 between samples) converts too. Only tt was run; the
+corners are not run for these cases yet.
+
+5. The staircase missed by 4 LSB at ss_cold
+-------------------------------------------
+
+Seen: the first sign-off run's staircase (CI-equivalent run on a clean clone, 2026-12-19) met at tt (0.65 LSB)
+and ff_hot (1.01 LSB) but gave 4.09 LSB at ss_cold, with -7 and -8 LSB steps at levels where stage 2's code
+changes a lot between samples.
+
+Cause: the preset ended before the new code had reached the DAC. At ss_cold the comparator decides up to 1.07 ns
+after its strobe, the DAC switch logic takes 0.5 to 0.7 ns and the plates 0.5 ns more to settle, and the detector
+needs 0.6 ns to recover: about 3 ns from the start of phase 2, against a preset of 1.55 ns (three delay cells).
+With the previous sample's code still on the array, the detector can read "crossed" when the preset ends, and the
+stage then keeps its preset for that sample (review finding R3, case b).
+
+Fix: six delay cells in the phase generator's preset chain: the preset now lasts 2.27 ns at tt, 3.07 ns at
+ss_cold and 2.0 ns at ff_hot (phase generator block bench at each corner). The crossing margin pays for it:
+4.98 ns at tt and 3.82 ns at ss_cold before the change, about 1 ns and 1.5 ns less after it, still over the 1.5 ns
+row.

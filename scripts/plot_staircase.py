@@ -19,15 +19,23 @@ def main(folder, out):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    fig, (ax, ax2) = plt.subplots(2, 1, figsize=(6, 6), dpi=100, sharex=True, height_ratios=[2, 1])
     line = [-0.5 + i / 100 for i in range(101)]
     ax.plot(line, [v / LSB + 127.5 for v in line], color="0.6", label="ideal (mid-code)")
-    ax.plot(vins, codes, "o", label=f"transistors, tt: worst {worst:.2f} LSB after {offset:+.2f} LSB offset")
-    ax.set_xlabel("differential input (V)")
+    ax.plot(vins, codes, "o", label="transistors")
     ax.set_ylabel("output code")
     ax.set_title("singlerampadc staircase, 40 MS/s, tt (schematic)")
     ax.grid(True, alpha=0.3)
     ax.legend(loc="upper left", fontsize=8)
+    errors = [round(c) - (v / LSB + 127.5) - offset for c, v in zip(codes, vins)]
+    ax2.plot(vins, errors, "o-")
+    ax2.axhline(2, color="r", lw=0.8)
+    ax2.axhline(-2, color="r", lw=0.8)
+    ax2.set_ylim(-2.5, 2.5)
+    ax2.set_xlabel("differential input (V)")
+    ax2.set_ylabel("error (LSB)")
+    ax2.set_title(f"after the best-fit offset ({offset:+.2f} LSB): worst {worst:.2f} LSB; limit +-2 LSB", fontsize=9)
+    ax2.grid(True, alpha=0.3)
     fig.tight_layout()
     fig.savefig(out)
     print(f"wrote {out} from {logs[0]}")

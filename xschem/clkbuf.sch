@@ -30,3 +30,4 @@ C {sg13g2_stdcells/sg13g2_inv_4.sym} 0 600 0 0 {name=XB3 VDD=vdd VSS=vss prefix=
 C {lab_pin.sym} -40 600 0 0 {name=l9 lab=m2}
 C {lab_pin.sym} 40 600 0 1 {name=l10 lab=ckb}
 T {XB3: drives two phase generators' clock inputs} 120 590 0 0 0.2 0.2 {}
+T {XB2: middle of the complement path, sized between its neighbours} 120 440 0 0 0.2 0.2 {}

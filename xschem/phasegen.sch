@@ -74,19 +74,19 @@ T {XSB: drives 6 StrongARM clock inputs} 120 1790 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 0 1950 0 0 {name=XR1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -40 1950 0 0 {name=l30 lab=p2}
 C {lab_pin.sym} 40 1950 0 1 {name=l31 lab=r1}
-T {XR1: three delay cells: preset lasts ~1.1 ns (tt) into phase 2, past the comparator} 120 1940 0 0 0.2 0.2 {}
+T {XR1..XR6: six delay cells: preset lasts ~2.3 ns (tt, ~3 ns ss_cold) into phase 2, past the comparator's} 120 1940 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 0 2100 0 0 {name=XR2 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -40 2100 0 0 {name=l32 lab=r1}
 C {lab_pin.sym} 40 2100 0 1 {name=l33 lab=r2}
-T {XR2: decision, the DAC settling and the detector's recovery} 120 2090 0 0 0.2 0.2 {}
+T {XR2: decision (1 ns at ss_cold), the DAC switch logic and settling (1.4 ns) and the detector's recovery (0.6 ns)} 120 2090 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 0 2250 0 0 {name=XR3 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -40 2250 0 0 {name=l34 lab=r2}
 C {lab_pin.sym} 40 2250 0 1 {name=l35 lab=r3}
 C {sg13g2_stdcells/sg13g2_and2_1.sym} 0 2400 0 0 {name=XARM VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -60 2380 0 0 {name=l36 lab=p2}
-C {lab_pin.sym} -60 2420 0 0 {name=l37 lab=r3}
+C {lab_pin.sym} -60 2420 0 0 {name=l37 lab=r6}
 C {lab_pin.sym} 60 2400 0 1 {name=l38 lab=p2d}
-T {XARM: armed: rises ~1.1 ns after p2, falls with p2} 120 2390 0 0 0.2 0.2 {}
+T {XARM: armed: rises ~2.3 ns (tt) after p2, falls with p2} 120 2390 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 0 2550 0 0 {name=XPRE VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -40 2550 0 0 {name=l39 lab=p2d}
 C {lab_pin.sym} 40 2550 0 1 {name=l40 lab=pre}
@@ -112,3 +112,17 @@ C {lab_pin.sym} -60 3130 0 0 {name=l51 lab=q}
 C {lab_pin.sym} -60 3170 0 0 {name=l52 lab=p2}
 C {lab_pin.sym} 60 3150 0 1 {name=l53 lab=zen}
 T {XZEN: detector on from phase 2 start until the latched crossing} 120 3140 0 0 0.2 0.2 {}
+T {XP2N: smallest inverter: it only feeds the gap delay cell} 120 590 0 0 0.2 0.2 {}
+T {XR3: three cells (1.1 ns tt) were too short at ss_cold: staircase 4.1 LSB there (design notes)} 120 2240 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 400 2550 0 0 {name=XR4 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 360 2550 0 0 {name=lr4a lab=r3}
+C {lab_pin.sym} 440 2550 0 1 {name=lr4b lab=r4}
+T {XR4: preset delay, as XR1} 520 2540 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 400 2700 0 0 {name=XR5 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 360 2700 0 0 {name=lr5a lab=r4}
+C {lab_pin.sym} 440 2700 0 1 {name=lr5b lab=r5}
+T {XR5: preset delay, as XR1} 520 2690 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 400 2850 0 0 {name=XR6 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 360 2850 0 0 {name=lr6a lab=r5}
+C {lab_pin.sym} 440 2850 0 1 {name=lr6b lab=r6}
+T {XR6: preset delay, as XR1} 520 2840 0 0 0.2 0.2 {}

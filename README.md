@@ -6,7 +6,19 @@ die. In each stage the opamp of a classic pipeline is replaced by a zero-crossin
 output is preset to the rails, a current source ramps it, and the detector stops the ramp when the summing node
 crosses zero. There is no feedback loop to stabilize. The design carries the zero-crossing-based pipeline of
 "Zero-Crossing Detector Based Reconfigurable Analog System" (Lajevardi, Chandrakasan and Lee, IEEE A-SSCC 2010)
-from 65 nm, 1 V to SG13G2 at 1.2 V; what changed and why is listed in the datasheet (doc/datasheet.rst).
+from 65 nm, 1 V to SG13G2 at 1.2 V. What changed from it, and why:
+
+- 8 bits from three identical 2.5-bit stages (six comparators, gain 4, +-1/8 full-scale redundancy) and a 2-bit
+  flash, where the published converter used five 2.6-bit stages for 10 bits.
+- The reconfigurable feedback capacitors, their switches and the source-follower buffer served only the filter
+  configurations and are dropped: this macro is an ADC alone.
+- The asymmetric output swing with its reference offset is kept: an offset capacitor (0.14 Cf) shifts each residue
+  by the nominal ramp overshoot, and the output is preset to the rails and ramped up from -VDD.
+- Stage 3 drives a dummy stage input so that all three stages see the same load, ramp rate and overshoot.
+- In this cut the ramp's current sources are static (steered between the output and a dump node) for rate
+  linearity, so the ramp does not yet scale its energy with the clock; see signoff/pending.
+
+A datasheet is not written yet (signoff/pending).
 
 Full scale is 1.0 Vpp differential (vrefp - vrefn = 0.85 - 0.35 V), so 1 LSB is 3.9 mV.
 
