@@ -1,6 +1,6 @@
 * startup: the bootstrapped switch with its seven plates (a capacitor array's bottom plates, tops on vrefn
 * through the summing-node switches) from all-zero nodes, supply and clock starting together. Prints the
-* boost (gate minus input) at the end of each of 10 track phases (g_K); the post script (startup_post.py)
+* boost (gate minus input) at the end of each of 24 track phases (g_K); the post script (startup_post.py)
 * prints settle_cycles, the first cycle from which the boost holds 95 % of its steady level.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
@@ -44,7 +44,7 @@ rgf negs gf 50
 .control
 set num_threads=1
 save v(xdut.g) v(in) v(ck)
-tran 10p 255n uic
+tran 10p 605n uic
 let boost = v(xdut.g) - v(in)
 meas tran g_0 find boost at=12.2n
 meas tran g_1 find boost at=37.2n
@@ -56,6 +56,20 @@ meas tran g_6 find boost at=162.2n
 meas tran g_7 find boost at=187.2n
 meas tran g_8 find boost at=212.2n
 meas tran g_9 find boost at=237.2n
+meas tran g_10 find boost at=262.2n
+meas tran g_11 find boost at=287.2n
+meas tran g_12 find boost at=312.2n
+meas tran g_13 find boost at=337.2n
+meas tran g_14 find boost at=362.2n
+meas tran g_15 find boost at=387.2n
+meas tran g_16 find boost at=412.2n
+meas tran g_17 find boost at=437.2n
+meas tran g_18 find boost at=462.2n
+meas tran g_19 find boost at=487.2n
+meas tran g_20 find boost at=512.2n
+meas tran g_21 find boost at=537.2n
+meas tran g_22 find boost at=562.2n
+meas tran g_23 find boost at=587.2n
 quit
 .endc
 .end
