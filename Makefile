@@ -1,7 +1,10 @@
 # singlerampadc: build, simulate and sign off.
 #   make netlist   xschem leaves -> netlist/*.spice (committed; the first line names the generator)
 #   make rtl       zc_align for the transistor benches' d_cosim (Icarus)
-#   make sim       the staircase at typical on transistors, with a PNG of codes against input
+#   make sim       the staircase at typical on transistors (and its five mismatch samples), with a PNG of codes
+#                  against input
+#   make cases     over-range inputs (+-130 % of full scale) and steps back into range, at typical
+#   make sine64    the 64-sample coherent sine on transistors at typical (over an hour on one thread)
 #   make test      the project's own tests (measurement code, generated files up to date)
 #   make signoff   the sign-off command on every configuration in signoff/
 export PDK_ROOT ?= /opt/pdk

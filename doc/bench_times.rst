@@ -1,29 +1,30 @@
 Bench times
 ===========
 
-Wall time of each bench run, one ngspice thread per run, measured on this project's 8-core machine from the run
-folders' file times (deck written to log closed) while eight runs shared the machine. Runs: ``signoff sim
-signoff/adc.toml BENCH --corner tt`` on 2026-12-19, schematics, ngspice 45, gear integration, reltol 1e-3 for the
-converter benches and 1e-4 for the block benches.
+Wall time of each bench run, one ngspice thread per run, read from the run folders' file times (deck written to
+log closed), with eight runs sharing this project's 8-core machine. Runs: the full sign-off run of the commit
+"Startup bench: 24 track phases" on a clean clone (``bash .ci/run``, 2026-12-19), schematics, ngspice 45, gear
+integration, reltol 1e-3 for the converter benches and 1e-4 for the others; the cases row is from ``make cases``
+on the commit before the preset change.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - simulated
-     - wall time
+     - wall time per run
      - per simulated cycle (25 ns)
-     - minutes set in the configuration
+     - time-out in the configuration
    * - staircase (whole converter, ~2,400 MOSFETs, alignment logic in Icarus)
      - 605 ns, 24.2 cycles
-     - 1,622 .. 1,668 s (tt and five mismatch samples)
-     - 67 .. 69 s
-     - 45
+     - 2,265 .. 2,370 s (tt, ss_cold, ff_hot and five mismatch samples)
+     - 94 .. 98 s
+     - 60 minutes
    * - residue (stages 1 and 2, ~1,400 MOSFETs, no logic)
      - 705 ns, 28.2 cycles
-     - 545 s
-     - 19 s
-     - 45
+     - see the CI record of the landing (about 11 minutes)
+     - about 23 s
+     - 45 minutes
    * - cases (whole converter; ``make cases``, not a sign-off bench)
      - 405 ns, 16.2 cycles
      - 1,077 s
@@ -31,16 +32,22 @@ converter benches and 1e-4 for the block benches.
      - (none)
    * - noise (.noise and .ac on the detector and the array)
      - (frequency analyses)
-     - under 1 s
+     - about 1 s
      -
-     - 5
+     - 5 minutes
    * - startup (bootstrapped switch and its array)
-     - 255 ns
-     - 10 s
+     - 605 ns
+     - under a minute
      -
-     - 10
+     - 10 minutes
 
-The staircase is the long pole: one run of it takes about 27 minutes, so the sign-off run's eight staircase runs
-(three corners and five mismatch samples) fill the machine's eight cores for about half an hour. The 64-sample sine
-(about 72 cycles) would take about 80 minutes on one thread at this rate; it is run by ``make sine64``, not in CI,
-until the model half of its row exists. The CI wall time of the full sign-off run is in the note of each landing.
+The same staircase took 1,547 .. 1,623 s per run in the run before the preset was lengthened (the first sign-off
+run, same machine and load); the longer preset made each run about 45 % slower, a cause not traced yet.
+
+The staircase is the long pole: the sign-off run's eight staircase runs (three corners, five mismatch samples) fill
+the eight cores for about 40 minutes, and the whole CI run took the wall time given in the note of its landing. On a
+2-core machine the same runs would take about four times as long, past CI's two hours: the bench's cost has to come
+down (fewer devices in the DAC switch logic and the flash's phase generator, or a shorter warm-up) before the
+project moves to a smaller machine. The 64-sample sine (about 72 cycles) would take about two hours on one thread at
+this rate; it is run by ``make sine64``, not in CI, until the model half of its row exists, and it has not been run
+to its end yet.

@@ -47,7 +47,30 @@ clamp(128 + 32 D1 + 8 D2 + 2 D3 + F - 2, 0, 255), three cycles after the sample.
 Every figure names its run and whether it comes from the schematic, an extracted layout or the model. No block
 is drawn yet and the model is not built yet, so every figure here is a schematic (transistor) figure.
 
-RESULTS_TABLE
+Run: the full sign-off run (`bash .ci/run` on a clean clone of the commit "Startup bench: 24 track phases",
+2026-12-19, 51 minutes on 8 cores), every figure from the schematics (transistors; no block is drawn yet, so the
+rows the specification marks "extracted" are judged on the schematic for now). Corner power figures in brackets
+are outside the power row, which is set at tt.
+
+| row | limit | tt | ss_cold | ff_hot | tt, 5 mismatch samples | status |
+|---|---|---|---|---|---|---|
+| staircase error after best-fit offset | <= 2 LSB | 0.88 | 1.60 | 0.89 | 0.83 .. 0.96 | met (schematic) |
+| best-fit offset, reported | - | -0.88 LSB | -2.06 LSB | -2.44 LSB | -1.00 .. +0.50 LSB | reported |
+| least crossing margin, every stage and conversion | >= 1.5 ns | 3.38 | 2.06 | 4.24 | 3.00 .. 3.57 | met (schematic) |
+| power, supply + references + bias, 40 MS/s | <= 2.5 mW | 2.41 | (1.91) | (2.93) | 2.37 .. 2.45 | met at tt (schematic) |
+| stage-1 residue error after best-fit offset | <= 0.5 % | 0.61 | 2.39 | 0.43 | - | missed: pending |
+| input-referred noise at 105 C (.noise estimate + kT/C) | <= 350 uV | 312 | 319 | 316 | - | met (schematic) |
+| bootstrapped switch start-up | 1 .. 3 cycles | 2 | 2 | 2 | - | met (schematic) |
+| ENOB (model), model agreement, logic bench, flow | | | | | | not built: pending |
+
+Codes of the staircase at tt (16 levels from -0.475 to +0.475 V): 5, 21, 37, 53, 69, 86, 102, 119, 135, 151, 167,
+184, 200, 216, 232, 249 (ideal mid-codes 5.9 .. 249.1). Over-range inputs at tt (`make cases`) saturate at 0 and 255
+and the steps back into range convert (design notes).
+
+![staircase at tt](doc/staircase_tt.png)
+
+doc/staircase_tt.png is made by scripts/plot_staircase.py from the tt staircase run of that sign-off run (`make sim`
+writes the same plot to build/).
 
 The full list of rows not met yet, and of the parts of the specification not built yet, is signoff/pending; CI
 prints it on every run.
