@@ -61,3 +61,33 @@ def test_staircase_post_needs_its_crossings_record(tmp_path):
     result = post("staircase_post.py", tmp_path)
     assert result.returncode == 1
     assert "crossings.txt" in result.stderr
+
+
+def test_staircase_post_known_answer_with_its_crossings_record(tmp_path):
+    vins = [-0.475 + k * 0.95 / 15 for k in range(16)]
+    codes = [math.floor(v * 256 + 128) + 3 for v in vins]            # ideal quantizer, +3 LSB offset
+    (tmp_path / "run.log").write_text("".join(f"c_{k} = {c}\nvin_{k} = {v}\n" for k, (c, v) in enumerate(zip(codes, vins))))
+    step, period = 0.05e-9, 25e-9
+    times = [i * step for i in range(int(560e-9 / step))]
+
+    def phase(t, start):                      # high for 12.4 ns from start + k * period
+        return 1.2 if (t - start) % period < 12.4e-9 else 0.0
+
+    names = ["v(xadc.xs1.xcore.xpg.q)", "v(xadc.xs2.xcore.xpg.q)", "v(xadc.xs3.xcore.xpg.q)", "v(xadc.xs1.p2)",
+             "v(xadc.xs2.p2)", "v(xadc.xs3.p2)", "v(xadc.xs2.p1e)", "v(xadc.xs3.p1e)", "v(xadc.fp1e)"]
+    rows = []
+    for t in times:
+        p2 = [phase(t, 12.6e-9), phase(t, 0.1e-9), phase(t, 12.6e-9)]      # stages 1 and 3 on one phase, 2 on the other
+        latch = [1.2 if p and (t - s) % period >= 6e-9 else 0.0 for p, s in zip(p2, (12.6e-9, 0.1e-9, 12.6e-9))]
+        # next stage samples (its p1e falls) 0.3 ns before this stage's phase 2 ends: 12.4 - 6 - 0.3 = 6.1 ns margin,
+        # except stage 3, whose next stage samples 1 ns earlier: 5.1 ns
+        p1e = [0.0 if (t - start - lead) % period < 12.5e-9 else 1.2
+               for start, lead in ((12.6e-9, 12.1e-9), (0.1e-9, 12.1e-9), (12.6e-9, 11.1e-9))]
+        rows.append(" ".join(f"{x:.6g}" for x in [t] + latch + p2 + p1e))
+    (tmp_path / "crossings.txt").write_text("time " + " ".join(names) + "\n" + "\n".join(rows) + "\n")
+    result = post("staircase_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    got = figures(result.stdout)
+    assert got["offset_lsb"] == pytest.approx(3, abs=0.3)
+    assert got["max_err_lsb"] <= 0.5 + 1e-6
+    assert got["crossing_margin_ns"] == pytest.approx(5.1, abs=0.1)
