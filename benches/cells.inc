@@ -13,3 +13,4 @@
 .include ../netlist/zcd.spice
 .include ../netlist/ramp.spice
 .include ../netlist/bdc.spice
+.include ../netlist/bdcin.spice

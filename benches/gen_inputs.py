@@ -3,22 +3,24 @@
 
 Each bench holds one differential input level (or sine sample) per clock period: level K is set at the rising clock
 edge t0 + K*tper, where stage 1 starts tracking, and sampled on the falling edge half a period later. The corrected
-code of sample K leaves the alignment logic three cycles after its sampling edge and is read half a period after
-that, at t0 + (K+4)*tper.
+code of sample K leaves the alignment logic three cycles after its sampling edge and is read 2 ns after that, at
+t0 + (K+3.5)*tper + 2 ns.
 
 The residue bench reads stage 1's differential output and its comparator count when stage 2 samples it.
 
 The 64-sample sine bench reads its codes the same way; its input is a sine source in the deck.
 
-usage: gen_inputs.py staircase|cases|residue|sine64 OUTDIR
+usage: gen_inputs.py staircase|cases|residue|sine64|rates OUTDIR
 """
 import sys
 from pathlib import Path
 
 TPER = 25e-9      # 40 MS/s
-T0 = 100e-9       # four cycles of warm-up: the benches power up from all-zero nodes (no operating point)
+T0 = 50e-9        # two cycles of warm-up from all-zero nodes (no operating point)
 EDGE = 100e-12    # input source edge
 LATENCY = 3       # cycles of zc_align
+READ = 3e-9       # read-out after the output edge (d_cosim adds about 1 ns)
+HOLD = 0.3e-9     # residue bench: the held output is read this long before stage 2 samples it too
 
 
 def staircase_levels():
@@ -59,14 +61,15 @@ def sources(levels, header):
 def readout(count, header):
     lines = [header]
     for k in range(count):
-        lines.append(f"meas tran c_{k} find code at={(T0 + (k + 1 + LATENCY) * TPER) * 1e9:.3f}n")
+        lines.append(f"meas tran c_{k} find code at={(T0 + (k + 0.5 + LATENCY) * TPER + READ) * 1e9:.3f}n")
         lines.append(f"meas tran vin_{k} find vind at={(T0 + k * TPER + TPER / 2) * 1e9:.3f}n")
     return "\n".join(lines) + "\n"
 
 
 def residue_readout(count, header):
-    """Stage 2 samples stage 1's residue of level K at its p1e falling edge after t0 + (K+1)*tper; the reference
-    difference at the converter's pins is read at the same instant."""
+    """Stage 2 samples stage 1's residue of level K at its p1e falling edge after t0 + K*tper + tper/2 + 1 ns; the
+    reference difference at the converter's pins is read at the same instant, and the residue once more HOLD
+    earlier (rq_K), for the held output's droop."""
     lines = [header]
     for k in range(count):
         td = (T0 + k * TPER + TPER / 2 + 1e-9) * 1e9
@@ -74,18 +77,66 @@ def residue_readout(count, header):
         lines.append(f"meas tran n_{k} find nbits when p1e2n=0.5 fall=1 td={td:.3f}n")
         lines.append(f"meas tran ref_{k} find vref when p1e2n=0.5 fall=1 td={td:.3f}n")
         lines.append(f"meas tran vin_{k} find vind at={(T0 + k * TPER + TPER / 2) * 1e9:.3f}n")
+        lines.append(f"meas tran ts_{k} when p1e2n=0.5 fall=1 td={td:.3f}n")
+        lines.append(f"let tq = ts_{k} - {HOLD * 1e9:g}n")
+        lines.append(f"meas tran rq_{k} find vres at=$&tq")
     return "\n".join(lines) + "\n"
 
 
-def stop_time(count):
-    """The transient's end: the last read-out plus a little."""
-    return T0 + (count + 1 + LATENCY) * TPER + 5e-9
+def rate_levels():
+    """Four DC levels for the runs against clock rate."""
+    return [-0.3, -0.1, 0.1, 0.3]
+
+
+RATES = {"5": 200e-9, "10": 100e-9, "20": 50e-9, "40": 25e-9}
+
+
+def rate_files(name, period, head):
+    """Clock, input and run lines of one rates run: two 40 MS/s warm-up cycles, then the four levels at the run's
+    period. The code of level K is read 1 ns after its output edge; power is averaged over the four conversions.
+    Run "stop" converts the levels at 40 MS/s, then holds the clock low for 1 us and averages the last 800 ns."""
+    levels = rate_levels()
+    stop = name == "stop"
+    period = TPER if stop else period
+    edges = [k * TPER for k in range(2)] + [T0 + k * period for k in range(len(levels) + LATENCY + 2)]
+    clock = []
+    for start in edges:
+        clock += [f"{start * 1e9:.3f}n 0", f"{(start + EDGE) * 1e9:.3f}n {{vdd}}",
+                  f"{(start + (TPER if start < T0 else period) / 2) * 1e9:.3f}n {{vdd}}",
+                  f"{(start + (TPER if start < T0 else period) / 2 + EDGE) * 1e9:.3f}n 0"]
+    end = edges[-1] + period
+    sample = [T0 + k * period + period / 2 for k in range(len(levels))]
+    reads = [t + (LATENCY - 0.5) * period + period / 2 + READ for t in sample]
+    tstop = (reads[-1] + 1e-9) if not stop else end + 1e-6
+    pwl = [(0.0, 0.0)] + [(T0 + k * period, v) for k, v in enumerate(levels)]
+    lines = [head, "vclk clks 0 pwl(" + " ".join(clock) + ")"]
+    for source, node, sign in (("vinps", "vps", "+"), ("vinns", "vns", "-")):
+        points = []
+        for k, (t, v) in enumerate(pwl):
+            if k:
+                points.append(f"{t * 1e9:.3f}n {{vcm{sign}({pwl[k - 1][1]:.6f})/2}}")
+            points.append(f"{(t + EDGE if k else 0) * 1e9:.3f}n {{vcm{sign}({v:.6f})/2}}")
+        lines.append(f"{source} {node} 0 pwl(" + " ".join(points) + ")")
+    tran = f"{head}\ntran {min(period / 250, 0.8e-9) * 1e9:.3f}n {tstop * 1e9:.3f}n uic\n"
+    run = [head] + [f"meas tran c_{k} find code at={t * 1e9:.3f}n" for k, t in enumerate(reads)]
+    window = (end + 0.2e-6, end + 1e-6) if stop else (T0, T0 + len(levels) * period)
+    run.append(f"meas tran p_w avg ptot from={window[0] * 1e9:.3f}n to={window[1] * 1e9:.3f}n")
+    run.append(f"let period_s = {period:.6g}")
+    return "\n".join(lines) + "\n", tran, "\n".join(run) + "\n"
 
 
 def main(argv):
-    if len(argv) != 3 or argv[1] not in ("staircase", "cases", "residue", "sine64"):
+    if len(argv) != 3 or argv[1] not in ("staircase", "cases", "residue", "sine64", "rates"):
         sys.exit(__doc__)
     kind, out = argv[1], Path(argv[2])
+    if kind == "rates":
+        for name, period in list(RATES.items()) + [("stop", TPER)]:
+            head = f"* Generated by benches/gen_inputs.py rates; do not edit. Run {name}."
+            sources_text, tran_text, meas_text = rate_files(name, period, head)
+            (out / f"rates_{name}_pwl.inc").write_text(sources_text)
+            (out / f"rates_{name}_tran.inc").write_text(tran_text)
+            (out / f"rates_{name}_meas.inc").write_text(meas_text)
+        return
     if kind == "sine64":
         head = "* Generated by benches/gen_inputs.py sine64; do not edit."
         lines = [line for line in readout(64, head).split("\n") if "vin_" not in line]

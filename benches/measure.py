@@ -183,3 +183,74 @@ def run_post(name, figures):
     except (MeasureError, KeyError, OSError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def read_value(log_text, name):
+    """The value of the last line 'NAME = value' of a run log (a failed measure leaves none or an empty one)."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S*)", log_text)
+    if not found:
+        raise MeasureError(f"no '{name} = ...' line in the run log")
+    try:
+        value = float(found[-1])
+    except ValueError as error:
+        raise MeasureError(f"unreadable value of {name}: '{found[-1]}'") from error
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is {value}")
+    return value
+
+
+def read_spectrum(path, column):
+    """Frequency and one density column of a wrdata spectrum: frequencies rising and positive, densities finite
+    and not negative."""
+    columns = read_columns(path)
+    if column not in columns:
+        raise MeasureError(f"{path}: no column {column} among {sorted(columns)}")
+    freq, density = columns[next(iter(columns))], columns[column]
+    if not all(0 < a < b for a, b in zip(freq, freq[1:])):
+        raise MeasureError(f"{path}: frequencies are not positive and rising")
+    if not all(math.isfinite(x) and x >= 0 for x in density):
+        raise MeasureError(f"{path}: {column} holds a negative or non-finite density")
+    return freq, density
+
+
+def integral(x, y):
+    """Trapezoidal integral of y over x."""
+    if len(x) != len(y) or len(x) < 2:
+        raise MeasureError(f"{len(x)} abscissae against {len(y)} values")
+    return sum((x[i + 1] - x[i]) * (y[i] + y[i + 1]) / 2 for i in range(len(x) - 1))
+
+
+def rms_from_density(freq, density):
+    """RMS (V or A) of a noise density (per root hertz) over the record's frequencies."""
+    return math.sqrt(integral(freq, [d * d for d in density]))
+
+
+def noise_bandwidth(freq, gain):
+    """Equivalent noise bandwidth (Hz) of a transfer magnitude, against its value at the lowest frequency."""
+    reference = gain[0]
+    if not reference > 0:
+        raise MeasureError(f"gain {reference} at {freq[0]:.3g} Hz: no transfer to normalise by")
+    return integral(freq, [(g / reference) ** 2 for g in gain])
+
+
+def input_referred_rms(freq, output_density, gain):
+    """Input-referred RMS: the output noise integrated over the record, divided by the gain at its lowest
+    frequency. The transfer and the noise must share one frequency grid."""
+    if len(freq) != len(gain):
+        raise MeasureError(f"{len(freq)} noise points against {len(gain)} gain points")
+    if not gain[0] > 0:
+        raise MeasureError(f"gain {gain[0]} at {freq[0]:.3g} Hz: no transfer to normalise by")
+    return rms_from_density(freq, output_density) / gain[0]
+
+
+def charge_rms(freq, current_density, window):
+    """RMS charge (C) that a current noise (A per root hertz) carries in a window of `window` seconds:
+    S_i(f) weighted by |sin(pi f T)/(pi f)|^2; for white noise this is sqrt(S_i T / 2). Above f T = 2 the
+    weight's sine is replaced by its mean, because a log grid no longer resolves its periods there."""
+    if not window > 0:
+        raise MeasureError(f"window {window} s is not positive")
+    weighted = []
+    for f, d in zip(freq, current_density):
+        share = math.sin(math.pi * f * window) ** 2 if f * window < 2 else 0.5
+        weighted.append(d * d * share / (math.pi * f) ** 2)
+    return math.sqrt(integral(freq, weighted))

@@ -1,70 +1,153 @@
-* noise: input-referred noise of stage 1, an estimate (ngspice has no periodic noise analysis and its devices are
-* silent in transient). Two parts, added in power:
-*  1. the detector at its crossing: enabled, both inputs at the summing nodes' level (0.35 V), its input-referred
-*     noise from .noise integrated over the crossing bandwidth of the architecture's budget, 1 MHz .. 1.25 GHz;
-*  2. kT/C: the summing-node switches on, the array's top plates sampled; the integrated noise of the differential
-*     summing-node voltage, all frequencies the switch passes (1 kHz .. 100 GHz).
-* Both refer to the input by Csum/Cs (a summing-node error e needs an output change e Csum/Cf, i.e. an input
-* change e Csum/Cs at gain Cs/Cf = 4), with Csum and Cs measured from the netlist by an ac run at 1 MHz.
-* Prints zcd_uv, ktc_uv, csum_over_cs and noise_uv.
+* noise: input-referred noise of stage 1 at the run's corner, each term from the circuit
+* Writes the spectra and capacitances; noise_post.py integrates them and prints each term and noise_uv.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
-.include ../netlist/zcd.spice
-.include ../netlist/topsw.spice
-.include ../netlist/capdac.spice
+.lib cornerDIO.lib dio_tt
+.include cells.inc
 .param vdd=1.2
+.param vmid={vdd/2}
 
 vsup vdd 0 {vdd}
-* part 1: detector enabled, inputs on 0.35 V sources (vxa carries the ac input)
-vxa xa 0 dc 0.35 ac 1
-vxb xb 0 dc 0.35
-iza iba 0 20u
-xz vdd 0 xa xb vdd iba zca zcd
-* its output's load: one nor3 and one nor2 input and wire (~10 fF)
-cza zca 0 10f
-* part 2: summing-node switches on (p1e high), bottom plates on the input's level; the detector's gate
-* capacitance is left off here, which reads the kT/C noise slightly high
-vpe pe 0 dc {vdd}
-vrn vrefn 0 dc 0.35
-vin bot 0 dc 0.6
-vtest tstp 0 dc 0 ac 1
-xtop 0 vrefn sxp sxn pe topsw
-xcap 0 sxp bot bot bot bot bot bot bot vrefn sxn bot bot bot bot bot bot bot vrefn capdac
-* part 3 (ac only): summing-node and sampling capacitance of one side, detector gates included
-vcs cst 0 dc 0.35 ac 1
-vcb cbt 0 dc 0.6 ac 0
-xcap3 0 cst cbt cbt cbt cbt cbt cbt cbt vrefn cn3 b3 b3 b3 b3 b3 b3 b3 vrefn capdac
-vb3 b3 0 dc 0.6
-xzc vdd 0 cst cn3 0 ibc zcc zcd
-izc ibc 0 20u
-rcn3 cn3 vrefn 1meg
-czc zcc 0 10f
+vrp vrefp 0 0.85
+vrn vrefn 0 0.35
+vmd mid 0 {vmid}
+
+* ---- ramp: instance and controls (source on: pre = 0, zen = vdd, zc = 0, zcb = vdd) ----
+* outputs held at mid-span; hp and hn read the differential current (A into np as V)
+vzen zen 0 {vdd}
+vzc zc 0 0
+vzcb zcb 0 {vdd}
+vpre pre 0 0
+irb ibr 0 20u
+rrb ibr 0 1meg
+crb ibr 0 1p
+xramp vdd 0 rop ron ibr pre zen zc zcb ramp
+* ---- end of the ramp's place ----
+vhp rop 0 {vmid} ac 1
+vhn ron 0 {vmid}
+hp np nq vhp 1
+hn nq 0 vhn -1
+
+* detector at its crossing bias: enabled, both inputs on the summing nodes' level
+vxa xa 0 0.35 ac 1
+vxb xb 0 0.35
+iza iza 0 20u
+rza iza 0 1meg
+cza iza 0 1p
+xz vdd 0 xa xb vdd iza zca zcba zcd
+* zc's load: the ramp's stop switch and the crossing latch
+xsa sda zca vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 m=1
+cwa zca 0 5f
+
+* summing-node and sampling capacitance of one side, detector gates included
+vcs cst 0 0.35 ac 1
+vcb cbt 0 {vmid} ac 0
+xcs 0 cst cbt cbt cbt cbt cbt cbt cbt vrefn cns cbn cbn cbn cbn cbn cbn cbn vrefn capdac
+vcbn cbn 0 {vmid}
+rcns cns vrefn 1meg
+izc izc 0 20u
+xzc vdd 0 cst cns 0 izc zcc zcbc zcd
+
+* output load of one side in phase 2 (vl carries the ac input): this stage's Cf in series with its summing
+* node, the Cf switch, the next stage's input (bootstrapped switch, array, six comparators) and the wire
+* estimates of stage_core and stage
+vl lo 0 {vmid} ac 1
+vp2 p2on 0 {vdd}
+xcl 0 sl vrefn vrefn vrefn vrefn vrefn vrefn bfl vrefn sln vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn capdac
+rsl sl vrefn 1g
+rsln sln vrefn 1g
+xzl vdd 0 sl sln 0 izl zcl zcbl zcd
+izl izl 0 20u
+xcfl vdd 0 bfl lo p2on cfsw
+xbl vdd 0 lo p2on lo lo lo lo lo lo lo bootsw
+xal 0 tl lo lo lo lo lo lo lo vrefn tln mid mid mid mid mid mid mid vrefn capdac
+xtl 0 vrefn tl tln p2on topsw
+xb1 vdd 0 lo mid vrefn vrefn vrefn p2on 0 p2on bdcin
+xb2 vdd 0 lo mid vrefn vrefn vrefn p2on 0 p2on bdcin
+xb3 vdd 0 lo mid vrefn vrefn vrefn p2on 0 p2on bdcin
+xb4 vdd 0 lo mid vrefn vrefn vrefn p2on 0 p2on bdcin
+xb5 vdd 0 lo mid vrefn vrefn vrefn p2on 0 p2on bdcin
+xb6 vdd 0 lo mid vrefn vrefn vrefn p2on 0 p2on bdcin
+cwo lo 0 15f
+cwi lo 0 10f
+
+* sampled summing nodes: switches on, bottom plates on the input's level
+vtest tstp 0 0 ac 1
+xts 0 vrefn sxp sxn p2on topsw
+xks 0 sxp mid mid mid mid mid mid mid vrefn sxn mid mid mid mid mid mid mid vrefn capdac
+
+* detector delay: the summing nodes as in phase 2 (array sampled on vrefn, Cf bottom plates on the outputs),
+* the outputs step 0.3 V below mid-span after the tops are released, then ramp through it at the stage's rate
+* (vslope, V/s a side, set from the ramp current and the load above), driven through 100 ohm
+.param tp1e=1n tr=0.1n ten=1.3n tstep=1.3n tramp=2.4n
+vslope slope 0 1.5e8
+bop ods 0 v = {vmid} - 0.3*u(time - {tstep}) + v(slope)*(time - {tramp})*u(time - {tramp})
+bon ons 0 v = {vmid} + 0.3*u(time - {tstep}) - v(slope)*(time - {tramp})*u(time - {tramp})
+rop ods otp 100
+ron ons otn 100
+vpe pes 0 pwl(0 {vdd} {tp1e} {vdd} {tp1e+tr} 0)
+ven ens 0 pwl(0 0 {ten} 0 {ten+tr} {vdd})
+xtd 0 vrefn dxp dxn pes topsw
+xkd 0 dxp mid mid mid mid mid mid otp vrefn dxn mid mid mid mid mid mid otn vrefn capdac
+itd itd 0 20u
+rtd itd 0 1meg
+ctd itd 0 1p
+xzd vdd 0 dxp dxn ens itd zcd_out zcbd zcd
+xsd sdd zcd_out vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 m=1
+cwd zcd_out 0 5f
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* capacitances at 1 MHz
 ac lin 1 1e6 1e6
-let csum = mag(i(vcs))/(2*pi*1e6)
-let csamp = mag(i(vcb))/(2*pi*1e6)
-let ratio = csum/csamp
-set ratio = "$&ratio"
-echo "csum_f = $&csum"
-echo "cs_f = $&csamp"
-echo "csum_over_cs = $&ratio"
-* part 2: the switches' noise on the array, over all frequencies they pass (log grid, ngspice's integral)
-noise v(sxp,sxn) vtest dec 20 1e3 1e11
-let ktc_uv = onoise_total*$ratio*1e6
-set ktc_uv = "$&ktc_uv"
-* part 1: density on a linear 1 MHz grid, integrated as its mean times the span
-noise v(xz.po) vxa lin 1250 1e6 1.25e9
+let w = 2*pi*1e6
+let csum_f = abs(imag(i(vcs)))/w
+let cs_f = abs(imag(i(vcb)))/w
+let cl_f = abs(imag(i(vl)))/w + abs(imag(i(vhp)))/w
+echo "csum_f = $&csum_f"
+echo "cs_f = $&cs_f"
+echo "cl_f = $&cl_f"
+set cl = "$&cl_f"
+* ramp current at mid-span, and the output rate it gives on that load
+op
+let iramp = (i(vhp) - i(vhn))/2
+let rate = iramp/$cl
+echo "ramp_current_a = $&iramp"
+echo "rate_v_per_s = $&rate"
+set rate = "$&rate"
+* detector transfer, then its output noise on the same grid
+ac dec 50 1e4 1e11
+let hmag = mag(v(xz.po))
+wrdata noise_zcd_gain.txt hmag
+noise v(xz.po) vxa dec 50 1e4 1e11
 setplot previous
-let en2 = inoise_spectrum*inoise_spectrum
-let zcd_uv = sqrt(mean(en2)*(1.25e9-1e6))*$ratio*1e6
-set zcd_uv = "$&zcd_uv"
-let noise_uv = sqrt($zcd_uv*$zcd_uv + $ktc_uv*$ktc_uv)
-echo "zcd_uv = $zcd_uv"
-echo "ktc_uv = $ktc_uv"
-echo "noise_uv = $&noise_uv"
+wrdata noise_zcd.txt onoise_spectrum inoise_spectrum
+* ramp: differential output current noise
+noise v(np) vhp dec 50 1e4 1e11
+setplot previous
+wrdata noise_ramp.txt onoise_spectrum
+* kT/C: differential noise of the sampled summing nodes
+noise v(sxp,sxn) vtest dec 50 1e3 1e11
+setplot previous
+wrdata noise_ktc.txt onoise_spectrum
+* detector delay at the stage's summing-node slope (no KLU: the deck runs .noise)
+alter vslope dc = $rate
+tran 2p 7n
+let vd = v(dxp) - v(dxn)
+let half = vecmax(v(vdd))/2
+meas tran t_node when vd=0 rise=1 from=2.4n
+meas tran t_zc when v(zcd_out)=$&half rise=1 from=2.4n
+let ta = t_node - 50p
+let tb = t_node + 50p
+meas tran vd_a find vd at=$&ta
+meas tran vd_b find vd at=$&tb
+let td_s = t_zc - t_node
+let slope_node = (vd_b - vd_a)/100p
+echo "td_s = $&td_s"
+echo "node_slope_v_per_s = $&slope_node"
 quit
 .endc
 .end

@@ -29,8 +29,8 @@ Cause: the converter holds many bistable and floating nodes (StrongARM latches, 
 nodes and bottom plates); a mismatch draw left the Newton iteration without a path.
 
 Fix: the converter benches start from all-zero nodes (uic) with the supply, references and bias ramped up in
-1 ns, as at power-up, and warm up for four cycles before the first level; the bias lines settle within about
-80 ns. No operating point is computed.
+1 ns, as at power-up, and warm up before the first level (two cycles since the fourth ramp, see note 6). No
+operating point is computed.
 
 3. The crossing waveforms were not written
 ------------------------------------------
@@ -53,51 +53,10 @@ Cause, and the cuts tried: the three cuts and their figures are in the ramp's bl
 devices per cycle disturbs their high-impedance gate lines, which recover over tens of ns; a plain low-voltage
 cascode has too little output resistance at the main devices' 0.1 V of drain headroom.
 
-Fix so far: the third cut keeps the main devices and regulated cascodes on and steers their current between the
-output and a dump node. Its rate still moves 3.5 % (outp) and 1.9 % (outn) over the span at tt, and its
-120 uA per side are static, so the energy per conversion of this cut does not fall with the clock: both stay open
-(signoff/pending).
-
-Over-range cases (review finding R3)
-------------------------------------
-
-Run: ``make cases`` (benches/cases.sp at tt, schematic, 2026-12-19, run folder build/run/cases). Codes read from
-its log, each level one conversion, in order:
-
-.. list-table::
-   :header-rows: 1
-
-   * - input (V differential)
-     - 0
-     - -0.65 (-130 %)
-     - -0.20
-     - +0.65 (+130 %)
-     - +0.20
-     - -0.65
-     - +0.65
-     - 0
-   * - ideal code (mid-code)
-     - 127.5
-     - 0 (clamped)
-     - 76.3
-     - 255 (clamped)
-     - 178.7
-     - 0
-     - 255
-     - 127.5
-   * - code
-     - 127
-     - 0
-     - 75
-     - 255
-     - 178
-     - 0
-     - 255
-     - 127
-
-Both over-range directions saturate (0 and 255, no wrap), the steps back into range convert normally, and the
-full-scale flip from -130 % to +130 % (D1 from -3 to +3 between samples) converts too. Only tt was run; the
-corners are not run for these cases yet.
+Fix: the fourth cut, decided on its own bench on the stage's real load, switches its current on at the start of phase
+2 (into the presets for the first ~2.3 ns) and off at the crossing, straight from the detector, with plain cascodes
+and no loop. Its overshoot, the figure that matters, varies by a few mV over the span and its rate is the same at 40
+MS/s, at 5 MS/s and after an idle clock (the ramp's block note).
 
 5. The staircase missed by 4 LSB at ss_cold
 -------------------------------------------

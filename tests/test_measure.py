@@ -214,3 +214,83 @@ def test_settle_cycles_fails_without_a_steady_level():
         m.settle_cycles([0.0, 0.0, 0.0, 0.0])
     with pytest.raises(m.MeasureError):
         m.settle_cycles([1.0, 1.0])
+
+
+BOLTZMANN = 1.380649e-23
+
+
+def log_grid(start, stop, per_decade=50):
+    count = int(round(math.log10(stop / start) * per_decade))
+    return [start * 10 ** (k / per_decade) for k in range(count + 1)]
+
+
+def rc_output_noise(resistance, capacitance, temperature, freq):
+    corner = 1 / (2 * math.pi * resistance * capacitance)
+    return [math.sqrt(4 * BOLTZMANN * temperature * resistance / (1 + (f / corner) ** 2)) for f in freq]
+
+
+def test_rc_lowpass_integrates_to_kt_over_c():
+    resistance, capacitance, temperature = 2e3, 0.5e-12, 378.15
+    corner = 1 / (2 * math.pi * resistance * capacitance)
+    freq = log_grid(corner / 1e4, corner * 1e4)
+    rms = m.rms_from_density(freq, rc_output_noise(resistance, capacitance, temperature, freq))
+    assert rms == pytest.approx(math.sqrt(BOLTZMANN * temperature / capacitance), rel=0.01)
+    # stopping at the corner, or at half the record, reads clearly low
+    upto = [f for f in freq if f <= corner]
+    assert m.rms_from_density(upto, rc_output_noise(resistance, capacitance, temperature, upto)) < 0.8 * rms
+
+
+def test_rc_noise_bandwidth_and_input_referral():
+    resistance, capacitance = 1e3, 1e-12
+    corner = 1 / (2 * math.pi * resistance * capacitance)
+    freq = log_grid(corner / 1e4, corner * 1e4)
+    gain = [10 / math.sqrt(1 + (f / corner) ** 2) for f in freq]
+    assert m.noise_bandwidth(freq, gain) == pytest.approx(math.pi / 2 * corner, rel=0.01)
+    # white input noise through the gain: input-referred RMS is the density over the noise bandwidth
+    density = 5e-9
+    out = [density * g for g in gain]
+    expected = density * math.sqrt(math.pi / 2 * corner)
+    assert m.input_referred_rms(freq, out, gain) == pytest.approx(expected, rel=0.01)
+    assert m.input_referred_rms(freq, out, [2 * g for g in gain]) == pytest.approx(expected / 2, rel=0.01)
+    with pytest.raises(m.MeasureError):
+        m.input_referred_rms(freq, out, gain[:-1])
+    with pytest.raises(m.MeasureError):
+        m.noise_bandwidth(freq, [0.0] * len(freq))
+
+
+def test_charge_in_a_window_known_answer():
+    window, density = 0.4e-9, 3e-12
+    freq = log_grid(1e4, 1e12)
+    rms = m.charge_rms(freq, [density] * len(freq), window)
+    assert rms == pytest.approx(math.sqrt(density ** 2 * window / 2), rel=0.02)
+    assert m.charge_rms(freq, [density] * len(freq), 2 * window) == pytest.approx(rms * math.sqrt(2), rel=0.02)
+    with pytest.raises(m.MeasureError):
+        m.charge_rms(freq, [density] * len(freq), 0)
+
+
+def test_spectrum_files_missing_or_garbled_fail(tmp_path):
+    good = tmp_path / "s.txt"
+    good.write_text("frequency onoise_spectrum\n1e3 1e-8\n1e4 1e-8\n1e5 0.5e-8\n")
+    freq, density = m.read_spectrum(good, "onoise_spectrum")
+    assert freq == [1e3, 1e4, 1e5] and density[2] == 0.5e-8
+    with pytest.raises(m.MeasureError):
+        m.read_spectrum(tmp_path / "absent.txt", "onoise_spectrum")
+    with pytest.raises(m.MeasureError):
+        m.read_spectrum(good, "inoise_spectrum")
+    for name, text in (("garbled", "frequency onoise_spectrum\n1e3 1e-8\n1e4 nan?\n1e5 1e-8\n"),
+                       ("falling", "frequency onoise_spectrum\n1e5 1e-8\n1e4 1e-8\n1e3 1e-8\n"),
+                       ("negative", "frequency onoise_spectrum\n1e3 1e-8\n1e4 -1e-8\n1e5 1e-8\n"),
+                       ("cut", "frequency onoise_spectrum\n1e3 1e-8\n1e4\n1e5 1e-8\n"),
+                       ("empty", "")):
+        bad = tmp_path / f"{name}.txt"
+        bad.write_text(text)
+        with pytest.raises(m.MeasureError):
+            m.read_spectrum(bad, "onoise_spectrum")
+
+
+def test_read_value_known_answer_and_failures():
+    assert m.read_value("td_s = 3.1e-10\nx = 1\n", "td_s") == 3.1e-10
+    with pytest.raises(m.MeasureError):
+        m.read_value("td_s = \n", "td_s")
+    with pytest.raises(m.MeasureError):
+        m.read_value("nothing\n", "td_s")

@@ -35,13 +35,18 @@ def test_residue_post_known_answer(tmp_path):
     counts = [sum(v > t for t in (-0.3125, -0.1875, -0.0625, 0.0625, 0.1875, 0.3125)) for v in vins]
     residues = [4 * v - (n - 3) * 0.5 - 0.05 for v, n in zip(vins, counts)]
     residues[2] += 0.01
-    lines = [f"r_{k} = {r}\nn_{k} = {n}\nvin_{k} = {v}\nref_{k} = 0.5\n" for k, (r, n, v) in enumerate(zip(residues, counts, vins))]
+    earlier = [r + (0.0007 if k == 3 else -0.0002) for k, r in enumerate(residues)]   # 0.7 mV droop at level 3
+    lines = [f"r_{k} = {r}\nn_{k} = {n}\nvin_{k} = {v}\nref_{k} = 0.5\nrq_{k} = {q}\n"
+             for k, (r, n, v, q) in enumerate(zip(residues, counts, vins, earlier))]
     (tmp_path / "run.log").write_text("".join(lines))
     result = post("residue_post.py", tmp_path)
     assert result.returncode == 0
     got = figures(result.stdout)
     assert got["residue_err_pct"] == pytest.approx(0.8, abs=0.01)     # 10 mV less its 2 mV share of the offset
     assert got["residue_offset_mv"] == pytest.approx(-48, abs=0.01)
+    assert got["droop_mv"] == pytest.approx(0.7, abs=0.001)
+    (tmp_path / "run.log").write_text("".join(lines[:-1]) + lines[-1].split("rq_")[0])     # one earlier reading lost
+    assert post("residue_post.py", tmp_path).returncode == 1
 
 
 def test_sine64_post_known_answer_and_short_record(tmp_path):
@@ -70,24 +75,46 @@ def test_staircase_post_known_answer_with_its_crossings_record(tmp_path):
     step, period = 0.05e-9, 25e-9
     times = [i * step for i in range(int(560e-9 / step))]
 
-    def phase(t, start):                      # high for 12.4 ns from start + k * period
-        return 1.2 if (t - start) % period < 12.4e-9 else 0.0
+    def phase(t, start):                      # high for 13 ns from start + k * period
+        return 1.2 if (t - start) % period < 13e-9 else 0.0
 
-    names = ["v(xadc.xs1.xcore.xpg.q)", "v(xadc.xs2.xcore.xpg.q)", "v(xadc.xs3.xcore.xpg.q)", "v(xadc.xs1.p2)",
-             "v(xadc.xs2.p2)", "v(xadc.xs3.p2)", "v(xadc.xs2.p1e)", "v(xadc.xs3.p1e)", "v(xadc.fp1e)"]
+    names = ["v(xadc.xd1)", "v(xadc.xd2)", "v(xadc.xd3)", "v(xadc.xs1.xcore.p2)", "v(xadc.xs2.xcore.p2)",
+             "v(xadc.xs3.xcore.p2)", "v(clk)"]
     rows = []
     for t in times:
+        clk = 1.2 if t % period < 12.5e-9 else 0.0
+        # phase 2 runs 13 ns, from 0.1 ns after its clock edge to 0.6 ns past the next one
         p2 = [phase(t, 12.6e-9), phase(t, 0.1e-9), phase(t, 12.6e-9)]      # stages 1 and 3 on one phase, 2 on the other
-        latch = [1.2 if p and (t - s) % period >= 6e-9 else 0.0 for p, s in zip(p2, (12.6e-9, 0.1e-9, 12.6e-9))]
-        # next stage samples (its p1e falls) 0.3 ns before this stage's phase 2 ends: 12.4 - 6 - 0.3 = 6.1 ns margin,
-        # except stage 3, whose next stage samples 1 ns earlier: 5.1 ns
-        p1e = [0.0 if (t - start - lead) % period < 12.5e-9 else 1.2
-               for start, lead in ((12.6e-9, 12.1e-9), (0.1e-9, 12.1e-9), (12.6e-9, 11.1e-9))]
-        rows.append(" ".join(f"{x:.6g}" for x in [t] + latch + p2 + p1e))
+        # crossings 6 ns into phase 2 (stage 3: 7 ns), so 6.4 ns (5.4 ns) before the clock edge that ends the phase
+        latch = [1.2 if p and (t - s) % period >= d else 0.0
+                 for p, s, d in zip(p2, (12.6e-9, 0.1e-9, 12.6e-9), (6e-9, 6e-9, 7e-9))]
+        rows.append(" ".join(f"{x:.6g}" for x in [t] + latch + p2 + [clk]))
     (tmp_path / "crossings.txt").write_text("time " + " ".join(names) + "\n" + "\n".join(rows) + "\n")
     result = post("staircase_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
     got = figures(result.stdout)
     assert got["offset_lsb"] == pytest.approx(3, abs=0.3)
     assert got["max_err_lsb"] <= 0.5 + 1e-6
-    assert got["crossing_margin_ns"] == pytest.approx(5.1, abs=0.1)
+    assert got["crossing_margin_ns"] == pytest.approx(5.4, abs=0.1)
+
+
+def test_rates_post_known_answer_and_missing_run(tmp_path):
+    runs, doc = tmp_path / "runs", tmp_path / "doc"
+    doc.mkdir()
+    for name, power, period in (("tt_5", 0.3e-3, 200e-9), ("tt_10", 0.45e-3, 100e-9), ("tt_20", 0.75e-3, 50e-9),
+                                ("tt_40", 1.35e-3, 25e-9), ("tt_stop", 0.15e-3, 25e-9), ("ff_hot_5", 0.4e-3, 200e-9),
+                                ("ff_hot_40", 1.5e-3, 25e-9)):
+        (runs / name).mkdir(parents=True)
+        (runs / name / "run.log").write_text(f"c_0 = 51\nc_1 = 102\nc_2 = 153\nc_3 = 204\np_w = {power}\n"
+                                             f"period_s = {period}\n")
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "rates_post.py"), str(runs), str(doc)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["stopped_share_pct"] == pytest.approx(100 * 0.15 / 1.35, abs=0.01)
+    text = (doc / "rates.rst").read_text()
+    assert "60.0" in text          # 0.3 mW at 5 MS/s: 60 pJ per conversion
+    assert "33.8" in text          # 1.35 mW at 40 MS/s: 33.75 pJ
+    assert (doc / "rates.png").stat().st_size > 5000
+    (runs / "tt_20" / "run.log").unlink()
+    assert subprocess.run([sys.executable, str(ROOT / "benches" / "rates_post.py"), str(runs), str(doc)],
+                          capture_output=True, text=True).returncode != 0

@@ -4,125 +4,384 @@ K {}
 V {}
 S {}
 E {}
-T {phasegen: one stage's phases from its clock (phase 1 while ck is high), made of kit cells.} -400 -200 0 0 0.3 0.3 {}
-T {Delays quoted are the kit cells' own at tt into 5 fF (0.10..0.21 ns for dlygate4sd1, 0.33..0.48 ns for dlygate4sd3 from ff_hot to ss_cold).} -400 -170 0 0 0.2 0.2 {}
-C {iopin.sym} -400 -100 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 -80 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 -60 0 0 {name=p3 lab=ck}
-C {ipin.sym} -400 -40 0 0 {name=p4 lab=zc}
-C {opin.sym} -400 -20 0 0 {name=p5 lab=p1}
-C {opin.sym} -400 0 0 0 {name=p6 lab=p1e}
-C {opin.sym} -400 20 0 0 {name=p7 lab=p2}
-C {opin.sym} -400 40 0 0 {name=p8 lab=pre}
-C {opin.sym} -400 60 0 0 {name=p9 lab=stb}
-C {opin.sym} -400 80 0 0 {name=p10 lab=ren}
-C {opin.sym} -400 100 0 0 {name=p11 lab=zen}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 0 0 0 0 {name=XDCK VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -40 0 0 0 {name=l1 lab=ck}
-C {lab_pin.sym} 40 0 0 1 {name=l2 lab=ckdl}
-T {XDCK: ck delayed ~0.37 ns (tt): extends phase 2 past the edge so the next stage samples first} 120 -10 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 0 150 0 0 {name=XCKD VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -60 130 0 0 {name=l3 lab=ck}
-C {lab_pin.sym} -60 170 0 0 {name=l4 lab=ckdl}
-C {lab_pin.sym} 60 150 0 1 {name=l5 lab=ckd}
-T {XCKD: ckd rises late (extension) and falls with ck (phase 2 starts early)} 120 140 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 0 300 0 0 {name=XP2 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -60 280 0 0 {name=l6 lab=ckd}
-C {lab_pin.sym} -60 320 0 0 {name=l7 lab=p1g}
-C {lab_pin.sym} 60 300 0 1 {name=l8 lab=p2i}
-T {XP2: phase 2 = not ckd and not p1 (non-overlap with phase 1)} 120 290 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_buf_4.sym} 0 450 0 0 {name=XP2B VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -40 450 0 0 {name=l9 lab=p2i}
-C {lab_pin.sym} 40 450 0 1 {name=l10 lab=p2}
-T {XP2B: drives the DAC and Cf switch logic and 6 comparators' tap gates (~100 fF)} 120 440 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 600 0 0 {name=XP2N VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -40 600 0 0 {name=l11 lab=p2}
-C {lab_pin.sym} 40 600 0 1 {name=l12 lab=p2n}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 0 750 0 0 {name=XG1 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -40 750 0 0 {name=l13 lab=p2n}
-C {lab_pin.sym} 40 750 0 1 {name=l14 lab=p2ng}
-T {XG1: non-overlap gap p2 down to p1e up, ~0.14 ns (tt)} 120 740 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 0 900 0 0 {name=XP1E VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -60 880 0 0 {name=l15 lab=ck}
-C {lab_pin.sym} -60 920 0 0 {name=l16 lab=p2ng}
-C {lab_pin.sym} 60 900 0 1 {name=l17 lab=p1ei}
-T {XP1E: p1e falls one gate after ck: the sampling instant} 120 890 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_buf_4.sym} 0 1050 0 0 {name=XP1EB VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -40 1050 0 0 {name=l18 lab=p1ei}
-C {lab_pin.sym} 40 1050 0 1 {name=l19 lab=p1e}
-T {XP1EB: drives the summing-node switches and 6 comparators' top switches} 120 1040 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_buf_2.sym} 0 1200 0 0 {name=XP1A VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -40 1200 0 0 {name=l20 lab=p1e}
-C {lab_pin.sym} 40 1200 0 1 {name=l21 lab=p1a}
-T {XP1A: p1 follows p1e by ~0.1 ns: bottom plates open after the top plates} 120 1190 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_buf_4.sym} 0 1350 0 0 {name=XP1B VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -40 1350 0 0 {name=l22 lab=p1a}
-C {lab_pin.sym} 40 1350 0 1 {name=l23 lab=p1}
-T {XP1B: drives both bootstrapped switches and 6 comparators' input gates} 120 1340 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 0 1500 0 0 {name=XG2 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -40 1500 0 0 {name=l24 lab=p1}
-C {lab_pin.sym} 40 1500 0 1 {name=l25 lab=p1g}
-T {XG2: non-overlap gap p1 down to p2 up, ~0.14 ns (tt)} 120 1490 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 0 1650 0 0 {name=XSD VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -40 1650 0 0 {name=l26 lab=p2}
-C {lab_pin.sym} 40 1650 0 1 {name=l27 lab=stbi}
-T {XSD: strobe ~0.14 ns after p2: comparator bottom plates settled on their taps} 120 1640 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_buf_4.sym} 0 1800 0 0 {name=XSB VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -40 1800 0 0 {name=l28 lab=stbi}
-C {lab_pin.sym} 40 1800 0 1 {name=l29 lab=stb}
-T {XSB: drives 6 StrongARM clock inputs} 120 1790 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 0 1950 0 0 {name=XR1 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -40 1950 0 0 {name=l30 lab=p2}
-C {lab_pin.sym} 40 1950 0 1 {name=l31 lab=r1}
-T {XR1..XR6: six delay cells: preset lasts ~2.3 ns (tt, ~3 ns ss_cold) into phase 2, past the comparator's} 120 1940 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 0 2100 0 0 {name=XR2 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -40 2100 0 0 {name=l32 lab=r1}
-C {lab_pin.sym} 40 2100 0 1 {name=l33 lab=r2}
-T {XR2: decision (1 ns at ss_cold), the DAC switch logic and settling (1.4 ns) and the detector's recovery (0.6 ns)} 120 2090 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 0 2250 0 0 {name=XR3 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -40 2250 0 0 {name=l34 lab=r2}
-C {lab_pin.sym} 40 2250 0 1 {name=l35 lab=r3}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 0 2400 0 0 {name=XARM VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -60 2380 0 0 {name=l36 lab=p2}
-C {lab_pin.sym} -60 2420 0 0 {name=l37 lab=r6}
-C {lab_pin.sym} 60 2400 0 1 {name=l38 lab=p2d}
-T {XARM: armed: rises ~2.3 ns (tt) after p2, falls with p2} 120 2390 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 0 2550 0 0 {name=XPRE VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -40 2550 0 0 {name=l39 lab=p2d}
-C {lab_pin.sym} 40 2550 0 1 {name=l40 lab=pre}
-T {XPRE: pre = not armed: presets the outputs from the end of phase 2 until armed} 120 2540 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 0 2700 0 0 {name=XQ VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -60 2680 0 0 {name=l41 lab=pre}
-C {lab_pin.sym} -60 2720 0 0 {name=l42 lab=qb}
-C {lab_pin.sym} 60 2700 0 1 {name=l43 lab=q}
-T {XQ: crossing latch, NOR pair, reset-dominant: q stays 0 while pre is high} 120 2690 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 0 2850 0 0 {name=XQB VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -60 2830 0 0 {name=l44 lab=zc}
-C {lab_pin.sym} -60 2870 0 0 {name=l45 lab=q}
-C {lab_pin.sym} 60 2850 0 1 {name=l46 lab=qb}
-T {XQB: sets at once if zc is already high when pre ends (over-range: ramp never runs)} 120 2840 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor3_2.sym} 0 3000 0 0 {name=XREN VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -60 2960 0 0 {name=l47 lab=pre}
-C {lab_pin.sym} -60 3000 0 0 {name=l48 lab=zc}
-C {lab_pin.sym} -60 3040 0 0 {name=l49 lab=q}
-C {lab_pin.sym} 60 3000 0 1 {name=l50 lab=ren}
-T {XREN: ren = armed and not crossed; zc stops the ramp through this one gate} 120 2990 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 0 3150 0 0 {name=XZEN VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -60 3130 0 0 {name=l51 lab=q}
-C {lab_pin.sym} -60 3170 0 0 {name=l52 lab=p2}
-C {lab_pin.sym} 60 3150 0 1 {name=l53 lab=zen}
-T {XZEN: detector on from phase 2 start until the latched crossing} 120 3140 0 0 0.2 0.2 {}
-T {XP2N: smallest inverter: it only feeds the gap delay cell} 120 590 0 0 0.2 0.2 {}
-T {XR3: three cells (1.1 ns tt) were too short at ss_cold: staircase 4.1 LSB there (design notes)} 120 2240 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 400 2550 0 0 {name=XR4 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 360 2550 0 0 {name=lr4a lab=r3}
-C {lab_pin.sym} 440 2550 0 1 {name=lr4b lab=r4}
-T {XR4: preset delay, as XR1} 520 2540 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 400 2700 0 0 {name=XR5 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 360 2700 0 0 {name=lr5a lab=r4}
-C {lab_pin.sym} 440 2700 0 1 {name=lr5b lab=r5}
-T {XR5: preset delay, as XR1} 520 2690 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 400 2850 0 0 {name=XR6 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 360 2850 0 0 {name=lr6a lab=r5}
-C {lab_pin.sym} 440 2850 0 1 {name=lr6b lab=r6}
-T {XR6: preset delay, as XR1} 520 2840 0 0 0.2 0.2 {}
+T {phasegen: one stage's phases from its clock, with its track phase ended early by the previous stage's crossing} -400 -560 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -480 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -460 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -440 0 0 {name=p3 lab=ck}
+C {ipin.sym} -400 -420 0 0 {name=p4 lab=zc}
+C {ipin.sym} -400 -400 0 0 {name=p5 lab=zcp}
+C {opin.sym} -400 -380 0 0 {name=p6 lab=p1}
+C {opin.sym} -400 -360 0 0 {name=p7 lab=p1b}
+C {opin.sym} -400 -340 0 0 {name=p8 lab=p1e}
+C {opin.sym} -400 -320 0 0 {name=p9 lab=p2}
+C {opin.sym} -400 -300 0 0 {name=p10 lab=pre}
+C {opin.sym} -400 -280 0 0 {name=p11 lab=stbb}
+C {opin.sym} -400 -260 0 0 {name=p12 lab=ren}
+C {opin.sym} -400 -240 0 0 {name=p13 lab=zen}
+C {opin.sym} -400 -220 0 0 {name=p14 lab=xd}
+T {track end} -400 -140 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MXP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 0 0 1 {name=l1 lab=ck}
+C {lab_pin.sym} 20 0 0 0 {name=l2 lab=vdd}
+C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
+C {lab_pin.sym} 20 30 0 0 {name=l4 lab=ckbd}
+T {MXP: ckbd back high ~50 ps after ck falls: the clock-edge sampling path} 40 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MXN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 0 0 1 {name=l5 lab=ck}
+C {lab_pin.sym} 280 0 0 0 {name=l6 lab=vss}
+C {lab_pin.sym} 280 -30 0 0 {name=l7 lab=ckr}
+C {lab_pin.sym} 280 30 0 0 {name=l8 lab=vss}
+T {MXN: with RX, discharges CX after ck rises} 300 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=RX w=0.5u l=18u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 -30 0 0 {name=l9 lab=ckbd}
+C {lab_pin.sym} 520 30 0 0 {name=l10 lab=ckr}
+T {RX: 9.4 kohm into CX: ckbd falls slowly, which ends p2 0.54 ns (ff_hot) after ck rises} 560 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 780 0 0 0 {name=CX model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 780 -30 0 0 {name=l11 lab=ckbd}
+C {lab_pin.sym} 780 30 0 0 {name=l12 lab=vss}
+T {CX: 19 fF} 820 -60 0 0 0.15 0.15 {}
+T {previous crossing, delayed by Dz} -400 100 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=MZP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 240 0 1 {name=l13 lab=zcp}
+C {lab_pin.sym} 20 240 0 0 {name=l14 lab=vdd}
+C {lab_pin.sym} 20 210 0 0 {name=l15 lab=vdd}
+C {lab_pin.sym} 20 270 0 0 {name=l16 lab=zdb}
+T {MZP: zdb back high at once when zcp falls} 40 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 240 0 0 {name=MZN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 240 0 1 {name=l17 lab=zcp}
+C {lab_pin.sym} 280 240 0 0 {name=l18 lab=vss}
+C {lab_pin.sym} 280 210 0 0 {name=l19 lab=zr}
+C {lab_pin.sym} 280 270 0 0 {name=l20 lab=vss}
+T {MZN: with RZ, discharges CZ after zcp rises} 300 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 520 240 0 0 {name=RZ w=0.5u l=26u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 210 0 0 {name=l21 lab=zdb}
+C {lab_pin.sym} 520 270 0 0 {name=l22 lab=zr}
+T {RZ: 13.5 kohm into CZ: Dz 0.8 ns at tt, 1.2 ns at ss_cold, after the previous ramp has stopped} 560 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 780 240 0 0 {name=CZ model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} 780 210 0 0 {name=l23 lab=zdb}
+C {lab_pin.sym} 780 270 0 0 {name=l24 lab=vss}
+T {CZ: 37 fF} 820 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 240 0 0 {name=MZ2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 240 0 1 {name=l25 lab=zdb}
+C {lab_pin.sym} 1060 240 0 0 {name=l26 lab=vdd}
+C {lab_pin.sym} 1060 210 0 0 {name=l27 lab=vdd}
+C {lab_pin.sym} 1060 270 0 0 {name=l28 lab=zd}
+T {MZ2P: restores zdb} 1080 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 240 0 0 {name=MZ2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 240 0 1 {name=l29 lab=zdb}
+C {lab_pin.sym} 1320 240 0 0 {name=l30 lab=vss}
+C {lab_pin.sym} 1320 210 0 0 {name=l31 lab=zd}
+C {lab_pin.sym} 1320 270 0 0 {name=l32 lab=vss}
+T {MZ2N: half the PMOS} 1340 180 0 0 0.15 0.15 {}
+T {sampling phase p1e: neither ckbd nor zd} -400 340 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=ME1P l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 480 0 1 {name=l33 lab=ckbd}
+C {lab_pin.sym} 20 480 0 0 {name=l34 lab=vdd}
+C {lab_pin.sym} 20 450 0 0 {name=l35 lab=vdd}
+C {lab_pin.sym} 20 510 0 0 {name=l36 lab=e1}
+T {ME1P: weak series pull-up: on the slow ckbd fall p1e trips below the p2 NAND, so p1e rises after p2 has fallen} 40 420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 480 0 0 {name=ME2P l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 480 0 1 {name=l37 lab=zd}
+C {lab_pin.sym} 280 480 0 0 {name=l38 lab=vdd}
+C {lab_pin.sym} 280 450 0 0 {name=l39 lab=e1}
+C {lab_pin.sym} 280 510 0 0 {name=l40 lab=p1e}
+T {ME2P: as ME1P} 300 420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 480 0 0 {name=ME1N l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 480 0 1 {name=l41 lab=ckbd}
+C {lab_pin.sym} 540 480 0 0 {name=l42 lab=vss}
+C {lab_pin.sym} 540 450 0 0 {name=l43 lab=p1e}
+C {lab_pin.sym} 540 510 0 0 {name=l44 lab=vss}
+T {ME1N: sampling edge on the clock, ~70 ps into 40 fF and the p1b driver} 560 420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 480 0 0 {name=ME2N l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 480 0 1 {name=l45 lab=zd}
+C {lab_pin.sym} 800 480 0 0 {name=l46 lab=vss}
+C {lab_pin.sym} 800 450 0 0 {name=l47 lab=p1e}
+C {lab_pin.sym} 800 510 0 0 {name=l48 lab=vss}
+T {ME2N: sampling edge Dz after the previous crossing} 820 420 0 0 0.15 0.15 {}
+T {p1b and p1} -400 580 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 720 0 0 {name=MBP l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 720 0 1 {name=l49 lab=p1e}
+C {lab_pin.sym} 20 720 0 0 {name=l50 lab=vdd}
+C {lab_pin.sym} 20 690 0 0 {name=l51 lab=vdd}
+C {lab_pin.sym} 20 750 0 0 {name=l52 lab=p1b}
+T {MBP: p1b driver, 90 fF: driven from p1e beside p1n, so p1b leads p1 by only ~50 ps} 40 660 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 720 0 0 {name=MBN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 720 0 1 {name=l53 lab=p1e}
+C {lab_pin.sym} 280 720 0 0 {name=l54 lab=vss}
+C {lab_pin.sym} 280 690 0 0 {name=l55 lab=p1b}
+C {lab_pin.sym} 280 750 0 0 {name=l56 lab=vss}
+T {MBN: as MBP} 300 660 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 720 0 0 {name=MAP l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 720 0 1 {name=l57 lab=p1e}
+C {lab_pin.sym} 540 720 0 0 {name=l58 lab=vdd}
+C {lab_pin.sym} 540 690 0 0 {name=l59 lab=vdd}
+C {lab_pin.sym} 540 750 0 0 {name=l60 lab=p1n}
+T {MAP: p1 follows p1e by ~0.14 ns (tt)} 560 660 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 720 0 0 {name=MAN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 720 0 1 {name=l61 lab=p1e}
+C {lab_pin.sym} 800 720 0 0 {name=l62 lab=vss}
+C {lab_pin.sym} 800 690 0 0 {name=l63 lab=p1n}
+C {lab_pin.sym} 800 750 0 0 {name=l64 lab=vss}
+T {MAN: as MAP} 820 660 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 720 0 0 {name=MDP l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 720 0 1 {name=l65 lab=p1n}
+C {lab_pin.sym} 1060 720 0 0 {name=l66 lab=vdd}
+C {lab_pin.sym} 1060 690 0 0 {name=l67 lab=vdd}
+C {lab_pin.sym} 1060 750 0 0 {name=l68 lab=p1}
+T {MDP: p1 driver, 90 fF} 1080 660 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 720 0 0 {name=MDN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 720 0 1 {name=l69 lab=p1n}
+C {lab_pin.sym} 1320 720 0 0 {name=l70 lab=vss}
+C {lab_pin.sym} 1320 690 0 0 {name=l71 lab=p1}
+C {lab_pin.sym} 1320 750 0 0 {name=l72 lab=vss}
+T {MDN: as MDP} 1340 660 0 0 0.15 0.15 {}
+T {p2 once ckbd is high and p1 has fallen} -400 820 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MGP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 960 0 1 {name=l73 lab=p1}
+C {lab_pin.sym} 20 960 0 0 {name=l74 lab=vdd}
+C {lab_pin.sym} 20 930 0 0 {name=l75 lab=vdd}
+C {lab_pin.sym} 20 990 0 0 {name=l76 lab=p1off}
+T {MGP: slow rise: p2 waits 0.2 ns (ff_hot) to 0.45 ns (ss_cold) after p1 falls} 40 900 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 960 0 0 {name=MGN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 960 0 1 {name=l77 lab=p1}
+C {lab_pin.sym} 280 960 0 0 {name=l78 lab=vss}
+C {lab_pin.sym} 280 930 0 0 {name=l79 lab=p1off}
+C {lab_pin.sym} 280 990 0 0 {name=l80 lab=vss}
+T {MGN: as MGP} 300 900 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 960 0 0 {name=MN1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 960 0 1 {name=l81 lab=ckbd}
+C {lab_pin.sym} 540 960 0 0 {name=l82 lab=vdd}
+C {lab_pin.sym} 540 930 0 0 {name=l83 lab=vdd}
+C {lab_pin.sym} 540 990 0 0 {name=l84 lab=p2n}
+T {MN1P: strong: the NAND trips high on the slow ckbd fall, ahead of p1e} 560 900 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 960 0 0 {name=MN2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 960 0 1 {name=l85 lab=p1off}
+C {lab_pin.sym} 800 960 0 0 {name=l86 lab=vdd}
+C {lab_pin.sym} 800 930 0 0 {name=l87 lab=vdd}
+C {lab_pin.sym} 800 990 0 0 {name=l88 lab=p2n}
+T {MN2P: p2 ends on ckbd, so 1u is enough here} 820 900 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 960 0 0 {name=MN1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 960 0 1 {name=l89 lab=ckbd}
+C {lab_pin.sym} 1060 960 0 0 {name=l90 lab=vss}
+C {lab_pin.sym} 1060 930 0 0 {name=l91 lab=p2n}
+C {lab_pin.sym} 1060 990 0 0 {name=l92 lab=n1}
+T {MN1N: 2u in series: p2n falls in ~0.1 ns into the p2 driver} 1080 900 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 960 0 0 {name=MN2N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 960 0 1 {name=l93 lab=p1off}
+C {lab_pin.sym} 1320 960 0 0 {name=l94 lab=vss}
+C {lab_pin.sym} 1320 930 0 0 {name=l95 lab=n1}
+C {lab_pin.sym} 1320 990 0 0 {name=l96 lab=vss}
+T {MN2N: as MN1N} 1340 900 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPP l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1200 0 1 {name=l97 lab=p2n}
+C {lab_pin.sym} 20 1200 0 0 {name=l98 lab=vdd}
+C {lab_pin.sym} 20 1170 0 0 {name=l99 lab=vdd}
+C {lab_pin.sym} 20 1230 0 0 {name=l100 lab=p2}
+T {MPP: p2 driver, 100 fF} 40 1140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1200 0 0 {name=MPN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 1200 0 1 {name=l101 lab=p2n}
+C {lab_pin.sym} 280 1200 0 0 {name=l102 lab=vss}
+C {lab_pin.sym} 280 1170 0 0 {name=l103 lab=p2}
+C {lab_pin.sym} 280 1230 0 0 {name=l104 lab=vss}
+T {MPN: as MPP} 300 1140 0 0 0.15 0.15 {}
+T {strobe} -400 1300 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=MMP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1440 0 1 {name=l105 lab=p2n}
+C {lab_pin.sym} 20 1440 0 0 {name=l106 lab=vdd}
+C {lab_pin.sym} 20 1410 0 0 {name=l107 lab=vdd}
+C {lab_pin.sym} 20 1470 0 0 {name=l108 lab=stb}
+T {MMP: small: stbb falls ~0.1 ns after p2 rises} 40 1380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1440 0 0 {name=MMN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 1440 0 1 {name=l109 lab=p2n}
+C {lab_pin.sym} 280 1440 0 0 {name=l110 lab=vss}
+C {lab_pin.sym} 280 1410 0 0 {name=l111 lab=stb}
+C {lab_pin.sym} 280 1470 0 0 {name=l112 lab=vss}
+T {MMN: as MMP} 300 1380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1440 0 0 {name=MSP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 1440 0 1 {name=l113 lab=stb}
+C {lab_pin.sym} 540 1440 0 0 {name=l114 lab=vdd}
+C {lab_pin.sym} 540 1410 0 0 {name=l115 lab=vdd}
+C {lab_pin.sym} 540 1470 0 0 {name=l116 lab=stbb}
+T {MSP: stbb driver, 70 fF (six StrongARM tails and resets)} 560 1380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1440 0 0 {name=MSN l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 1440 0 1 {name=l117 lab=stb}
+C {lab_pin.sym} 800 1440 0 0 {name=l118 lab=vss}
+C {lab_pin.sym} 800 1410 0 0 {name=l119 lab=stbb}
+C {lab_pin.sym} 800 1470 0 0 {name=l120 lab=vss}
+T {MSN: as MSP} 820 1380 0 0 0.15 0.15 {}
+T {preset: two units, each an RC inverter and an inverter, slow only on the p2-rise edge} -400 1540 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1680 0 0 {name=MU1P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1680 0 1 {name=l121 lab=p2n}
+C {lab_pin.sym} 20 1680 0 0 {name=l122 lab=vdd}
+C {lab_pin.sym} 20 1650 0 0 {name=l123 lab=vdd}
+C {lab_pin.sym} 20 1710 0 0 {name=l124 lab=ra}
+T {MU1P: on resistance small against RU1} 40 1620 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 260 1680 0 0 {name=RU1 w=0.5u l=42u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 1650 0 0 {name=l125 lab=ra}
+C {lab_pin.sym} 260 1710 0 0 {name=l126 lab=pa}
+T {RU1: 11 kohm into CU1: ~1.2 ns a unit at tt; set the preset length here or by the number of units} 300 1620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1680 0 0 {name=MU1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 1680 0 1 {name=l127 lab=p2n}
+C {lab_pin.sym} 540 1680 0 0 {name=l128 lab=vss}
+C {lab_pin.sym} 540 1650 0 0 {name=l129 lab=pa}
+C {lab_pin.sym} 540 1710 0 0 {name=l130 lab=vss}
+T {MU1N: resets pa at once when p2 falls} 560 1620 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 780 1680 0 0 {name=CU1 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} 780 1650 0 0 {name=l131 lab=pa}
+C {lab_pin.sym} 780 1710 0 0 {name=l132 lab=vss}
+T {CU1: 37 fF} 820 1620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1680 0 0 {name=MV1P l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1680 0 1 {name=l133 lab=pa}
+C {lab_pin.sym} 1060 1680 0 0 {name=l134 lab=vdd}
+C {lab_pin.sym} 1060 1650 0 0 {name=l135 lab=vdd}
+C {lab_pin.sym} 1060 1710 0 0 {name=l136 lab=pu}
+T {MV1P: 3u / 0.5u: trips high on the rising pa, which offsets the slower devices at ss_cold and the faster ones at ff_hot} 1080 1620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1680 0 0 {name=MV1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1680 0 1 {name=l137 lab=pa}
+C {lab_pin.sym} 1320 1680 0 0 {name=l138 lab=vss}
+C {lab_pin.sym} 1320 1650 0 0 {name=l139 lab=pu}
+C {lab_pin.sym} 1320 1710 0 0 {name=l140 lab=vss}
+T {MV1N: as MV1P} 1340 1620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=MU2P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1920 0 1 {name=l141 lab=pu}
+C {lab_pin.sym} 20 1920 0 0 {name=l142 lab=vdd}
+C {lab_pin.sym} 20 1890 0 0 {name=l143 lab=vdd}
+C {lab_pin.sym} 20 1950 0 0 {name=l144 lab=rc}
+T {MU2P: second unit, as the first} 40 1860 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 260 1920 0 0 {name=RU2 w=0.5u l=42u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 1890 0 0 {name=l145 lab=rc}
+C {lab_pin.sym} 260 1950 0 0 {name=l146 lab=pc}
+T {RU2: as RU1} 300 1860 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1920 0 0 {name=MU2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 1920 0 1 {name=l147 lab=pu}
+C {lab_pin.sym} 540 1920 0 0 {name=l148 lab=vss}
+C {lab_pin.sym} 540 1890 0 0 {name=l149 lab=pc}
+C {lab_pin.sym} 540 1950 0 0 {name=l150 lab=vss}
+T {MU2N: as MU1N} 560 1860 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 780 1920 0 0 {name=CU2 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} 780 1890 0 0 {name=l151 lab=pc}
+C {lab_pin.sym} 780 1950 0 0 {name=l152 lab=vss}
+T {CU2: as CU1} 820 1860 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1920 0 0 {name=MV2P l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1920 0 1 {name=l153 lab=pc}
+C {lab_pin.sym} 1060 1920 0 0 {name=l154 lab=vdd}
+C {lab_pin.sym} 1060 1890 0 0 {name=l155 lab=vdd}
+C {lab_pin.sym} 1060 1950 0 0 {name=l156 lab=pre}
+T {MV2P: pre driver, 20 fF; trips high as MV1P} 1080 1860 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1920 0 0 {name=MV2N l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1920 0 1 {name=l157 lab=pc}
+C {lab_pin.sym} 1320 1920 0 0 {name=l158 lab=vss}
+C {lab_pin.sym} 1320 1890 0 0 {name=l159 lab=pre}
+C {lab_pin.sym} 1320 1950 0 0 {name=l160 lab=vss}
+T {MV2N: as MV2P} 1340 1860 0 0 0.15 0.15 {}
+T {crossing latch, reset while pre is high} -400 2020 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2160 0 0 {name=MQ1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 2160 0 1 {name=l161 lab=pre}
+C {lab_pin.sym} 20 2160 0 0 {name=l162 lab=vdd}
+C {lab_pin.sym} 20 2130 0 0 {name=l163 lab=vdd}
+C {lab_pin.sym} 20 2190 0 0 {name=l164 lab=q1}
+T {MQ1P: 2u in series: xd rises ~0.16 ns after zc into 10 fF and the gates} 40 2100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 2160 0 0 {name=MQ2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 2160 0 1 {name=l165 lab=qb}
+C {lab_pin.sym} 280 2160 0 0 {name=l166 lab=vdd}
+C {lab_pin.sym} 280 2130 0 0 {name=l167 lab=q1}
+C {lab_pin.sym} 280 2190 0 0 {name=l168 lab=xd}
+T {MQ2P: as MQ1P} 300 2100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2160 0 0 {name=MQ1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 2160 0 1 {name=l169 lab=pre}
+C {lab_pin.sym} 540 2160 0 0 {name=l170 lab=vss}
+C {lab_pin.sym} 540 2130 0 0 {name=l171 lab=xd}
+C {lab_pin.sym} 540 2190 0 0 {name=l172 lab=vss}
+T {MQ1N: reset: xd has the whole preset to fall} 560 2100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 2160 0 0 {name=MQ2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 2160 0 1 {name=l173 lab=qb}
+C {lab_pin.sym} 800 2160 0 0 {name=l174 lab=vss}
+C {lab_pin.sym} 800 2130 0 0 {name=l175 lab=xd}
+C {lab_pin.sym} 800 2190 0 0 {name=l176 lab=vss}
+T {MQ2N: as MQ1N} 820 2100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MB1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 2400 0 1 {name=l177 lab=zc}
+C {lab_pin.sym} 20 2400 0 0 {name=l178 lab=vdd}
+C {lab_pin.sym} 20 2370 0 0 {name=l179 lab=vdd}
+C {lab_pin.sym} 20 2430 0 0 {name=l180 lab=b1}
+T {MB1P: 1u in series: qb drives two gates} 40 2340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 2400 0 0 {name=MB2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 2400 0 1 {name=l181 lab=xd}
+C {lab_pin.sym} 280 2400 0 0 {name=l182 lab=vdd}
+C {lab_pin.sym} 280 2370 0 0 {name=l183 lab=b1}
+C {lab_pin.sym} 280 2430 0 0 {name=l184 lab=qb}
+T {MB2P: as MB1P} 300 2340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2400 0 0 {name=MB1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 2400 0 1 {name=l185 lab=zc}
+C {lab_pin.sym} 540 2400 0 0 {name=l186 lab=vss}
+C {lab_pin.sym} 540 2370 0 0 {name=l187 lab=qb}
+C {lab_pin.sym} 540 2430 0 0 {name=l188 lab=vss}
+T {MB1N: qb falls ~0.1 ns after zc rises} 560 2340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 2400 0 0 {name=MB2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 2400 0 1 {name=l189 lab=xd}
+C {lab_pin.sym} 800 2400 0 0 {name=l190 lab=vss}
+C {lab_pin.sym} 800 2370 0 0 {name=l191 lab=qb}
+C {lab_pin.sym} 800 2430 0 0 {name=l192 lab=vss}
+T {MB2N: as MB1N} 820 2340 0 0 0.15 0.15 {}
+T {ramp enable: none of pre, xd, zc} -400 2500 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2640 0 0 {name=MR1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 2640 0 1 {name=l193 lab=pre}
+C {lab_pin.sym} 20 2640 0 0 {name=l194 lab=vdd}
+C {lab_pin.sym} 20 2610 0 0 {name=l195 lab=vdd}
+C {lab_pin.sym} 20 2670 0 0 {name=l196 lab=r3}
+T {MR1P: 2u, three in series: ren rises in ~0.25 ns into 15 fF} 40 2580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 2640 0 0 {name=MR2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 2640 0 1 {name=l197 lab=xd}
+C {lab_pin.sym} 280 2640 0 0 {name=l198 lab=vdd}
+C {lab_pin.sym} 280 2610 0 0 {name=l199 lab=r3}
+C {lab_pin.sym} 280 2670 0 0 {name=l200 lab=r4}
+T {MR2P: as MR1P} 300 2580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2640 0 0 {name=MR3P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 2640 0 1 {name=l201 lab=zc}
+C {lab_pin.sym} 540 2640 0 0 {name=l202 lab=vdd}
+C {lab_pin.sym} 540 2610 0 0 {name=l203 lab=r4}
+C {lab_pin.sym} 540 2670 0 0 {name=l204 lab=ren}
+T {MR3P: as MR1P, zc nearest the output} 560 2580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 2640 0 0 {name=MR1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 2640 0 1 {name=l205 lab=pre}
+C {lab_pin.sym} 800 2640 0 0 {name=l206 lab=vss}
+C {lab_pin.sym} 800 2610 0 0 {name=l207 lab=ren}
+C {lab_pin.sym} 800 2670 0 0 {name=l208 lab=vss}
+T {MR1N: pre and xd only hold ren low} 820 2580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2640 0 0 {name=MR2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 2640 0 1 {name=l209 lab=xd}
+C {lab_pin.sym} 1060 2640 0 0 {name=l210 lab=vss}
+C {lab_pin.sym} 1060 2610 0 0 {name=l211 lab=ren}
+C {lab_pin.sym} 1060 2670 0 0 {name=l212 lab=vss}
+T {MR2N: as MR1N} 1080 2580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2640 0 0 {name=MR3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 2640 0 1 {name=l213 lab=zc}
+C {lab_pin.sym} 1320 2640 0 0 {name=l214 lab=vss}
+C {lab_pin.sym} 1320 2610 0 0 {name=l215 lab=ren}
+C {lab_pin.sym} 1320 2670 0 0 {name=l216 lab=vss}
+T {MR3N: the fast stop: ren falls ~60 ps after zc rises} 1340 2580 0 0 0.15 0.15 {}
+T {detector enable: p2 and not xd} -400 2740 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2880 0 0 {name=MZE1P l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 2880 0 1 {name=l217 lab=p2n}
+C {lab_pin.sym} 20 2880 0 0 {name=l218 lab=vdd}
+C {lab_pin.sym} 20 2850 0 0 {name=l219 lab=vdd}
+C {lab_pin.sym} 20 2910 0 0 {name=l220 lab=e2}
+T {MZE1P: 1.5u in series: zen rises in ~0.2 ns into 15 fF} 40 2820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 2880 0 0 {name=MZE2P l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 2880 0 1 {name=l221 lab=xd}
+C {lab_pin.sym} 280 2880 0 0 {name=l222 lab=vdd}
+C {lab_pin.sym} 280 2850 0 0 {name=l223 lab=e2}
+C {lab_pin.sym} 280 2910 0 0 {name=l224 lab=zen}
+T {MZE2P: as MZE1P} 300 2820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2880 0 0 {name=MZE1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 2880 0 1 {name=l225 lab=p2n}
+C {lab_pin.sym} 540 2880 0 0 {name=l226 lab=vss}
+C {lab_pin.sym} 540 2850 0 0 {name=l227 lab=zen}
+C {lab_pin.sym} 540 2910 0 0 {name=l228 lab=vss}
+T {MZE1N: zen falls ~0.15 ns after xd rises} 560 2820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 2880 0 0 {name=MZE2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 2880 0 1 {name=l229 lab=xd}
+C {lab_pin.sym} 800 2880 0 0 {name=l230 lab=vss}
+C {lab_pin.sym} 800 2850 0 0 {name=l231 lab=zen}
+C {lab_pin.sym} 800 2910 0 0 {name=l232 lab=vss}
+T {MZE2N: as MZE1N} 820 2820 0 0 0.15 0.15 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {zcd: PMOS-input preamplifier with NMOS mirror load, second gain stage matched to the mirror, and output inverter; zc rises when vxp - vxn rises through zero; zc low while en is low} -400 -300 0 0 0.3 0.3 {}
+T {zcd: PMOS-input preamplifier with NMOS mirror load, second gain stage matched to the mirror, and output inverter; zc rises when vxp - vxn rises through zero, zcb is its complement from the threshold stage; zc low while en is low} -400 -300 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -180 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -160 0 0 {name=p3 lab=vxp}
@@ -12,6 +12,7 @@ C {ipin.sym} -400 -140 0 0 {name=p4 lab=vxn}
 C {ipin.sym} -400 -120 0 0 {name=p5 lab=en}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=ibias}
 C {opin.sym} -400 -80 0 0 {name=p7 lab=zc}
+C {opin.sym} -400 -60 0 0 {name=p8 lab=zcb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MEP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 1 {name=l1 lab=en}
 C {lab_pin.sym} 20 0 0 0 {name=l2 lab=vdd}
@@ -86,29 +87,33 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=MP3 l=0.26u w=10u ng=5 m=1 model=
 C {lab_pin.sym} -20 440 0 1 {name=l47 lab=ibias}
 C {lab_pin.sym} 20 440 0 0 {name=l48 lab=vdd}
 C {lab_pin.sym} 20 410 0 0 {name=l49 lab=st}
-C {lab_pin.sym} 20 470 0 0 {name=l50 lab=s2}
+C {lab_pin.sym} 20 470 0 0 {name=l50 lab=zcb}
 T {MP3: second-stage load: a quarter of the tail, same finger as MT, switched by MS with it} 40 380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 440 0 0 {name=MN3 l=0.26u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 440 0 1 {name=l51 lab=po}
 C {lab_pin.sym} 280 440 0 0 {name=l52 lab=vss}
-C {lab_pin.sym} 280 410 0 0 {name=l53 lab=s2}
+C {lab_pin.sym} 280 410 0 0 {name=l53 lab=zcb}
 C {lab_pin.sym} 280 470 0 0 {name=l54 lab=vss}
-T {MN3: second stage: 0.8x MN1 at half its current, so s2 sits at the output inverter trip when po balances; tracks MN1 over corners} 300 380 0 0 0.15 0.15 {}
+T {MN3: threshold stage (zcb also stops the ramp's N sink directly): 0.8x MN1 at half its current, so zcb sits at the output inverter trip when po balances; tracks MN1 over corners} 300 380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 440 0 0 {name=MPU l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 440 0 1 {name=l55 lab=en}
 C {lab_pin.sym} 540 440 0 0 {name=l56 lab=vdd}
 C {lab_pin.sym} 540 410 0 0 {name=l57 lab=vdd}
-C {lab_pin.sym} 540 470 0 0 {name=l58 lab=s2}
-T {MPU: holds s2 high (zc low) while en is low} 560 380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 440 0 0 {name=MI2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 760 440 0 1 {name=l59 lab=s2}
+C {lab_pin.sym} 540 470 0 0 {name=l58 lab=zcb}
+T {MPU: holds zcb high (zc low) while en is low} 560 380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 440 0 0 {name=MI2P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 440 0 1 {name=l59 lab=zcb}
 C {lab_pin.sym} 800 440 0 0 {name=l60 lab=vdd}
 C {lab_pin.sym} 800 410 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 800 470 0 0 {name=l62 lab=zc}
-T {MI2P: output inverter: drives a nor3 and a nor2 input plus 5 fF of wire with a sharp edge} 820 380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 440 0 0 {name=MI2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 440 0 1 {name=l63 lab=s2}
+T {MI2P: output inverter: drives the ramp's 20u stop switch (~35 fF) and the crossing latch} 820 380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 440 0 0 {name=MI2N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 440 0 1 {name=l63 lab=zcb}
 C {lab_pin.sym} 1060 440 0 0 {name=l64 lab=vss}
 C {lab_pin.sym} 1060 410 0 0 {name=l65 lab=zc}
 C {lab_pin.sym} 1060 470 0 0 {name=l66 lab=vss}
 T {MI2N: output buffer pull-down} 1080 380 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 440 0 0 {name=CPO model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 410 0 0 {name=l67 lab=po}
+C {lab_pin.sym} 1300 470 0 0 {name=l68 lab=vss}
+T {CPO: 20 fF on po: cuts the detector's noise bandwidth (about 1.7 to 1.2 GHz at ff_hot) for the noise row, at 0.1 ns more delay} 1340 380 0 0 0.15 0.15 {}

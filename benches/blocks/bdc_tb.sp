@@ -1,19 +1,27 @@
 bdc bench: four comparators on ladder taps (+62.5, -312.5, +312.5, 0 mV), staircases both ways, +-5 mV toggles
-* corner tt: mos_tt, cap_typ, res_typ, 1.2 V, 27 C
+* corner tt: mos_tt, cap_typ, res_typ, 1.2 V, 27 C. A mismatch sample swaps in mos_tt_mismatch and cap_typ_mismatch
+* and adds .options seed=N (set rndseed in .spiceinit did not repeat here).
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
-.include ../../netlist/bdc.spice
-.include ../../netlist/ladder.spice
-.options method=gear reltol=1e-4
 .temp 27
-.param vsup=1.2 vcm=0.6
+.param vsup=1.2
+.param vcm=0.6
+.include sg13g2_stdcell.spice
+.include ../../netlist/bdc.spice
+.include ../../netlist/dacsw.spice
+.include ../../netlist/ladder.spice
+.include ../../netlist/capdac.spice
+.options method=gear reltol=1e-4
+.options klu
 
-* supplies: one per comparator so each one's charge per decision can be read
+* supplies: one per comparator so each one's charge per decision can be read; the drivers and the DAC on their own
 Vdd1 vdd1 0 {vsup}
 Vdd2 vdd2 0 {vsup}
 Vdd3 vdd3 0 {vsup}
 Vdd4 vdd4 0 {vsup}
+Vddl vddl 0 {vsup}
+
 * references as in the converter benches: 20 ohm and 1 nH from the bench, 10 pF on-chip decap each
 Vrp vrp_s 0 0.85
 Rrp vrp_s vrp_l 20
@@ -26,11 +34,14 @@ Cdn vrefn 0 10p
 Xlad vrefp vrefn 0 tp5 tp4 tp3 tp1 t0 tn1 tn3 tn4 tn5 ladder
 
 * phases, 40 MS/s, 100 ps edges; 50 % points: p1e falls 12.25 ns (sampling), p1 12.35, p2 rises 12.55 (200 ps gap),
-* stb rises 12.65; p2 falls 25.05, stb 25.15, p1 and p1e rise 25.30
+* stb rises 12.65; p2 and stb fall 25.05, p1 and p1e rise 25.30. p1b and stbb come through kit inverters, shared
+* by the four cells as the phase generator's are by a stage's six.
 Vp1 p1 0 PULSE(0 {vsup} 0.25n 0.1n 0.1n 11.95n 25n)
 Vp1e p1e 0 PULSE(0 {vsup} 0.25n 0.1n 0.1n 11.85n 25n)
 Vp2 p2 0 PULSE(0 {vsup} 12.5n 0.1n 0.1n 12.4n 25n)
-Vstb stb 0 PULSE(0 {vsup} 12.6n 0.1n 0.1n 12.4n 25n)
+Vstb stb 0 PULSE(0 {vsup} 12.6n 0.1n 0.1n 12.3n 25n)
+Xp1b p1b p1 vddl 0 sg13g2_inv_4
+Xstbb stbb stb vddl 0 sg13g2_inv_8
 
 * input offset from each threshold (mV), one level a cycle, changed 13 ns into the cycle (in p2, after the decision):
 * cycles 0-20 -30..+30 in 3 mV steps, 21-41 back down, 42-49 +-5 mV toggles, 50-52 +-200 mV
@@ -67,26 +78,35 @@ Rn3 in3s in3 50
 Rp4 ip4s ip4 50
 Rn4 in4s in4 50
 
-X1 vdd1 0 ip1 in1 tp1 tn1 vrefn p1 p1e p2 stb t1 bdc
-X2 vdd2 0 ip2 in2 tn5 tp5 vrefn p1 p1e p2 stb t2 bdc
-X3 vdd3 0 ip3 in3 tp5 tn5 vrefn p1 p1e p2 stb t3 bdc
-X4 vdd4 0 ip4 in4 t0 t0 vrefn p1 p1e p2 stb t4 bdc
-* t drives a few DAC-switch gates and a bridge input: 10 fF each
-Ct1 t1 0 10f
-Ct2 t2 0 10f
-Ct3 t3 0 10f
-Ct4 t4 0 10f
+X1 vdd1 0 ip1 in1 tp1 tn1 vrefn p1 p1b p1e stbb t1 bdc
+X2 vdd2 0 ip2 in2 tn5 tp5 vrefn p1 p1b p1e stbb t2 bdc
+X3 vdd3 0 ip3 in3 tp5 tn5 vrefn p1 p1b p1e stbb t3 bdc
+X4 vdd4 0 ip4 in4 t0 t0 vrefn p1 p1b p1e stbb t4 bdc
+
+* load on t: one DAC switch drive (its own references and array, so its kicks stay off the ladder) and 3 fF of logic
+Xdac vddl 0 p1 p2 t1 t2 t3 t4 0 0 vrpd vrnd h1p h2p h3p h4p h5p h6p boffp h1n h2n h3n h4n h5n h6n boffn dacsw
+Xarr 0 vrnd h1p h2p h3p h4p h5p h6p vrnd boffp vrnd h1n h2n h3n h4n h5n h6n vrnd boffn capdac
+Vrpd vrpd 0 0.85
+Vrnd vrnd 0 0.35
+Ct1 t1 0 3f
+Ct2 t2 0 3f
+Ct3 t3 0 3f
+Ct4 t4 0 3f
 
 .control
 set num_threads=1
-save v(t1) v(t2) v(t3) v(t4) v(stb) v(p2) v(s) v(tp1) v(tp5) v(tn5) v(t0) v(vrefn) i(vdd1) i(vdd2) i(vdd3) i(vdd4) v(x1.op) v(x1.on) v(x1.xp) v(x1.xn) v(x1.bp) v(x1.bn)
+save v(vddl) v(t1) v(t2) v(t3) v(t4) v(stbb) v(s) v(tp1) v(tp5) v(tn5) v(t0) i(vdd1)
 tran 10p 1325.0n 0 50p
-write bdc_tb.raw
-let vh = 1.2/2
+let vsup = mean(v(vddl))
+let vh = vsup/2
 let nc = 53
 let bad = 0
-* decisions: t read 24 ns into each cycle (11.4 ns after stb, just before the next reset); s read at the sampling instant
+* decisions: t read 24 ns into each cycle (in p2, 11.4 ns after the strobe) and again 37.5 ns (in the next p1, just
+* before the next strobe): the two must agree; s read at the sampling instant
 * trip points: midpoint of the two levels where t first flips going up (cycles 1-20) and going down (cycles 22-41)
+let lowmax = -1
+let highmin = 2
+let holdbad = 0
 let k = 1
 while k le 4
   let up = 999
@@ -97,14 +117,26 @@ while k le 4
   while n lt 42
     let ts = 25.0e-9*n + 12.25e-9
     let tm = 25.0e-9*n + 24e-9
-    let dd = -1
+    let th = 25.0e-9*n + 37.5e-9
+    let dd = -999
     meas tran dd find v(t$&k) at=$&tm
+    let dh = -999
+    meas tran dh find v(t$&k) at=$&th
     let ss = -1
     meas tran ss find v(s) at=$&ts
-    if dd lt 0
+    if (dd lt -1) | (dh lt -1)
       let bad = bad + 1
     end
     let cur = dd gt vh
+    if cur ne (dh gt vh)
+      let holdbad = holdbad + 1
+    end
+    if (cur = 0) & (dh gt lowmax)
+      let lowmax = dh
+    end
+    if (cur = 1) & (dh lt highmin)
+      let highmin = dh
+    end
     if (n gt 0) & (n lt 21) & (prev = 0) & (cur = 1) & (up = 999)
       let up = 500*(ss + sprev)
     end
@@ -123,7 +155,12 @@ while k le 4
   echo "bdc$&k hysteresis_mv = $&hys"
   let k = k + 1
 end
-* decision time from stb (50 %) to t (50 %) in the +-5 mV toggles (cycles 42-49), rising and falling t
+let lowmv = lowmax*1000
+let highmv = highmin*1000
+echo "hold_changed_count = $&holdbad"
+echo "hold_low_max_mv = $&lowmv"
+echo "hold_high_min_mv = $&highmv"
+* decision time from stbb (50 %, falling) to t (50 %) in the +-5 mV toggles (cycles 42-49), rising and falling t
 let k = 1
 while k le 4
   let tr = 0
@@ -132,7 +169,7 @@ while k le 4
   while n lt 50
     let tw = 25.0e-9*n + 12.5e-9
     let dt = -1
-    meas tran dt trig v(stb) val=$&vh rise=1 td=$&tw targ v(t$&k) val=$&vh cross=1 td=$&tw
+    meas tran dt trig v(stbb) val=$&vh fall=1 td=$&tw targ v(t$&k) val=$&vh cross=1 td=$&tw
     if (dt lt 0) | (dt gt 2e-9)
       let bad = bad + 1
     end
@@ -161,7 +198,7 @@ let k = 1
 while k le 4
   let tw = 25.0e-9*50 + 12.5e-9
   let dt = -1
-  meas tran dt trig v(stb) val=$&vh rise=1 td=$&tw targ v(t$&k) val=$&vh cross=1 td=$&tw
+  meas tran dt trig v(stbb) val=$&vh fall=1 td=$&tw targ v(t$&k) val=$&vh cross=1 td=$&tw
   if dt lt 0
     let bad = bad + 1
   end
@@ -169,7 +206,7 @@ while k le 4
   echo "bdc$&k decision_rise_200mv_ps = $&dtp"
   let k = k + 1
 end
-* kick on the taps: deviation from the value just before p1 falls (bottoms flip to the taps), at stb + 0.3 ns,
+* kick on the taps: deviation from the value just before p1 falls (bottoms flip to the taps), at the strobe + 0.3 ns,
 * and its extremes over the next 2 ns (cycle 20, input 30 mV above each threshold)
 let tw0 = 25.0e-9*20 + 12.3e-9
 let tw1 = 25.0e-9*20 + 12.95e-9
@@ -198,7 +235,7 @@ let qf = -q0*1e15
 echo "bdc1 supply_charge_fc = $&qf"
 let ie = 0
 meas tran ie avg i(vdd1) from=$&tq0 to=$&tq1
-let pw = -ie*1.2*1e6
+let pw = -ie*vsup*1e6
 echo "bdc1 supply_power_uw = $&pw"
 echo "failed_measurements = $&bad"
 .endc

@@ -1,51 +1,83 @@
 # dacsw: half-unit and offset-unit plate switches
 
 `.subckt dacsw vdd vss p1 p2 t1 t2 t3 t4 t5 t6 vrefp vrefn h1p h2p h3p h4p h5p h6p boffp h1n h2n h3n h4n h5n h6n boffn`
-(schematic `xschem/dacsw.sch`).
+(xschem/dacsw.sch, netlist/dacsw.spice). 92 MOSFETs, all sg13_lv and drawn by hand (the first cut used kit cells,
+128 MOSFETs).
 
-Per half-unit j and side, a PMOS to vrefp and an NMOS to vrefn. While p2 is high: hjp to vrefp if tj else
-vrefn; hjn to vrefn if tj else vrefp; all off while p2 is low. Per j, four kit gates make the four gate drives
-and an interlock:
-- gp = NAND3(gnb, tj, p2) drives the hjp PMOS; gpb = INV(gp) drives the hjn NMOS;
-- gn = NOR3(p2b, tj, gpb) drives the hjp NMOS; gnb = INV(gn) drives the hjn PMOS.
-A PMOS can turn on only after the NMOS of the same plate is off (gnb high), and an NMOS only after the PMOS is
-off (gpb low): break-before-make by construction, whatever the gate delays, when tj changes inside p2.
-The interlock input sits on the transistor next to each gate's output (it arrives last). Offset units:
-boffp to vrefn in p1 (NMOS, gate p1) and to vrefp in p2 (PMOS, gate p2b); boffn mirrored (PMOS on p1b,
-NMOS on p2); p1 and p2 never overlap.
+Per half-unit j and side, a PMOS to vrefp and an NMOS to vrefn. While p2 is high, hjp goes to vrefp if tj else to
+vrefn, and hjn to vrefn if tj else to vrefp. All switches are off while p2 is low. The offset units are as before:
+boffp on vrefn in p1 (NMOS on p1) and on vrefp in p2 (PMOS on p2b), boffn mirrored (PMOS on p1b, NMOS on p2).
 
-Devices: 24 switches + 6 nand3_1 + 6 nor3_2 + 14 inv_1 = 128 MOSFETs.
+## Gate drive
+Per j, ten devices make the four switch gates:
+- gp = not tj, only in p2: an inverter whose NMOS source sits on p2b (MGPU, MGPD), plus MGPK, which holds gp high
+  while p2 is low. gp drives the hjp PMOS.
+- gn = not tj, only in p2: an inverter whose PMOS source sits on p2 (MGNU, MGND), plus MGNK, which holds gn low while
+  p2 is low. gn drives the hjp NMOS.
+- gpb = not gp drives the hjn NMOS, gnb = not gn drives the hjn PMOS.
+
+Using the phase as the gate's supply saves the series device of a NAND or NOR. The p2b inverter is the source rail
+of the six gp pull-downs, so its NMOS is 6u.
+
+Break-before-make comes from the references, not from an interlock. A PMOS switch conducts only with its gate below
+about vrefp - 0.4 = 0.45 V, and an NMOS switch only with its gate above about vrefn + 0.4 = 0.75 V. When tj
+changes, the outgoing switch therefore turns off early in its gate's swing and the incoming one turns on late in
+its own. Each gate is also skewed the same way: the edge that turns a switch off is the strong one (MGPU, MGND,
+MIPD, MINU) and the edge that turns one on is weaker (MGPD, MGNU, MIPU, MIND).
+
+Each tj input carries 6 um of gate (MGPU 2u, MGPD 1.5u, MGND 1.5u, MGNU 1u), the comparator's output load.
 
 | device | size | why |
 |---|---|---|
-| MPPj, MPNj (to vrefp) | 8u PMOS | ~490 ohm at vrefp (3.9 kohm um), equal to the NMOS: each half-unit carries the same current at the crossing, so equal Ron gives the same IR drop for every code |
-| MNPj, MNNj (to vrefn) | 3.5u NMOS | ~500 ohm at vrefn (1.75 kohm um); RC 35 ps into 62.5 fF plus drains |
-| MOPN/MONN, MOPP/MONP | 1u NMOS, 2u PMOS | 17.5 fF offset unit |
-| XGNj | nor3_2 | the three-PMOS pull-up of nor3_1 was the slowest edge |
+| MPPj, MPNj (to vrefp) | 8u PMOS | about 490 ohm at vrefp, equal to the NMOS: every half-unit carries the same current at the crossing, so equal Ron gives the same IR drop for every code |
+| MNPj, MNNj (to vrefn) | 3.5u NMOS | about 500 ohm at vrefn |
+| MGPU / MGPD / MGPK | 2u / 1.5u / 1u | gp rises fast (switch off), falls slower; MGPK also lifts gp at the end of p2 |
+| MGND / MGNU / MGNK | 1.5u / 1u / 0.3u | gn falls fast, rises slower; MGNK only holds gn low outside p2 |
+| MIPU / MIPD | 1.5u / 3u | gpb falls fast |
+| MINU / MIND | 4u / 1.2u | gnb rises fast into the 8u PMOS gate |
+| MI2P / MI2N | 3u / 6u | p2b, source rail of the gp pull-downs |
+| MOPN, MONN / MOPP, MONP | 1u / 2u | 17.5 fF offset unit |
 
-## Measured (deck `benches/blocks/sampling_tb.sp`, references through 20 ohm, 1 nH and 10 pF)
-Settling is read against the local reference node, so the reference's own kick (all plates switching
-together) is left out; delay is bit 50 % to plate at 0.6 V.
-| figure | tt (build/run/sampling_tt) | ss_cold (build/run/sampling_ss_cold) | ff_hot (build/run/sampling_ff_hot) |
+## Measured
+Bench benches/blocks/dacsw_tb.sp: one MDAC's plates (two bootsw, capdac, topsw) with the references through 20 ohm,
+1 nH and 10 pF, bits from kit inverters changing 0.5 ns after p2 rises, the p2-to-p1 gap 0.15 ns (the shortest, at
+ff_hot). Settling is read against the local reference node. Runs: build/hB/run_dacsw_tt, run_dacsw_ss_cold,
+run_dacsw_ff_hot.
+
+| figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| plate within 1 mV, from p2 at 50 %: to vrefp / to vrefn | 780 / 538 ps | 925 / 1359 ps | 723 / 447 ps |
-| plate error 0.55 ns after p2 starts: vrefp / vrefn side | -6.0 / -0.1 mV | -17.5 / +336 mV | -3.9 / -1.5 mV |
-| bit to plate delay: tj falling to hjp / to hjn; tj rising to hjp | 386 / 414; 427 ps | 695 / 611; 507 ps | 244 / 300; 350 ps |
-| time with both switches of a half-unit on (12 half-units, whole run) | 0 | 0 | 0 |
-| time with a DAC switch on while p1 is above 50 % | 0 | 1.7 ns summed (~36 ps an edge) | 0 |
-tt with reltol=1e-3 (build/run/sampling_tt_reltol1e-3): the same within 2 ps.
+| plate within 1 mV after its gate's 50 % crossing, PMOS to vrefp, ps | 358 / 372 | 465 / 596 | 282 / 283 |
+| same, NMOS to vrefn, ps | 284 / 391 | 670 / 809 | 193 / 244 |
+| same, from the sampled input at p2 start (h1p to vrefp / h6p to vrefn), ps | 512 / 351 | 724 / 721 | 416 / 205 |
+| plate within 5 mV, slowest of the six cases, ps | 297 | 659 | 217 |
+| bit (50 %) to plate (0.6 V), tj falling / rising, ps | 213 / 188 | 456 / 273 | 128 / 146 |
+| shoot-through charge, half-units 2 and 4 over the run, fC | 0.0002 | 0.00001 | 0.011 |
+| time with both switches of a half-unit on (gate thresholds as below) | 0 | 0 | 0 |
+| last switch off after p2 falls (PMOS gate above 0.5 V, NMOS gate below 0.7 V), ps | 159 | 277 | 100 |
+| supply power (vdd), uW | 32 | 25 | 42 |
+
+In each row with two figures the first is the half-unit's positive plate and the second its negative plate (one
+inverter further from tj). Shoot-through is the charge that flowed from vrefp to vrefn through a plate while both of
+its switches conducted the same way, from the devices' drain currents.
+
+The previous kit-cell version, on its own bench (benches/blocks/sampling_tb.sp), took 386 to 427 ps from bit to
+plate at tt and 507 to 695 ps at ss_cold.
 
 ## Design failures
-1. First cut with the interlock input on the NMOS next to ground in the NAND3, and nor3_1: bit-to-plate
-   480 ps (tj falling to hjn) at tt. Fix: interlock input next to the output, nor3_2 for the gn pull-up:
-   386 to 427 ps. Not enough: see open points.
+1. First cut (kit cells) with the interlock input on the NMOS next to ground in the NAND3, and nor3_1: bit-to-plate
+   480 ps at tt. Interlock next to the output and nor3_2 gave 386 to 427 ps, still three gates before a switch
+   turned on. Replaced by this drive.
+2. Hand-drawn drive with the turn-on edges as strong as the turn-off edges (MIND 2u): both switches of a negative
+   half-unit on for 9 to 39 ps per change, 0.5 fC of shoot-through at tt. Fix: skew every gate towards its turn-off
+   edge.
+3. gp pull-down of 0.75u on a 2u p2b NMOS: when five bits changed at once, gp was still at 0.05 V 250 ps after its
+   50 % crossing, and the PMOS switch's resistance kept a slow tail on the plate. Fix: MGPD 1.5u, p2b NMOS 6u.
 
-## Open points
-- Too slow for the ~0.3 ns settling budget: the path is three gates (NAND3 or NOR3, inverter, the other
-  gate) before a switch turns on, then ~6 RC to 1 mV. At ss_cold the vrefn plate needs 1.36 ns. Narrower
-  switches did not help (the gates, not RC, dominate: 6u/2.6u gave 756/639 ps in a variant run,
-  build/run/sampling_var/a). Candidate: transistor-level gates sized for the switch loads instead of
-  kit cells.
-- At ss_cold the switches release ~36 ps after p1 is already above 50 % (p2 to p1 gap 0.2 ns in the bench).
-- 128 MOSFETs per instance (three in the converter) is heavy; the skewed-gate version without interlock
-  would be 96.
+## Open
+- Settling to 1 mV within 0.3 ns after the gate moves holds at ff_hot in five of the six cases, at tt in one
+  (284 to 512 ps), and at ss_cold in none (465 to 809 ps). To 5 mV it holds at tt and ff_hot. About 6.5 RC of the
+  switch (500 ohm into 62.5 fF and the drains) already takes 250 ps, so 1 mV in 0.3 ns needs wider switches and
+  stronger gates, which loads the comparator outputs and p2.
+- The last switch turns off 159 ps (tt), 277 ps (ss_cold) and 100 ps (ff_hot) after p2 falls. That fits inside the
+  phase generator's gaps of 0.25, 0.3 and 0.15 ns, but at ss_cold with only 23 ps to spare.
+- Not run: reltol 1e-3, mismatch.

@@ -1,7 +1,7 @@
 # zcd: zero-crossing detector
 
-`.subckt zcd vdd vss vxp vxn en ibias zc`. Schematic `xschem/zcd.sch`, netlist `netlist/zcd.spice`,
-bench `benches/blocks/zcd_tb.sp`. 16 MOSFETs, one cmim capacitor.
+`.subckt zcd vdd vss vxp vxn en ibias zc zcb`. Schematic `xschem/zcd.sch`, netlist `netlist/zcd.spice`,
+bench `benches/blocks/zcd_tb.sp`. 17 MOSFETs, two cmim capacitors.
 
 ## What it does
 A PMOS input pair (M1 on vxp, M2 on vxn, bulks on their common source) with an NMOS current-mirror load (MN1
@@ -23,7 +23,17 @@ must hold the crossing).
 | MS / MBS | 40u / 2u, L 0.13u | ~6 mV drop; replica keeps the 20:1 ratio |
 | MN1, MN2 | 4u/0.26u, 2 fingers | small to keep the mirror pole and po capacitance low |
 | MP3 / MN3 | 10u/0.26u / 3.2u/0.26u | second stage at ~90 uA, s2 at the inverter trip when po balances |
-| MI2P/MI2N | 2u / 1u | drives one nor3 and one nor2 input plus 5 fF |
+| MI2P/MI2N | 4u / 2u | drives the ramp's 20u P stop switch (about 35 fF) and the crossing latch |
+| CPO | 3.6u x 3.6u cmim, 20 fF on po | narrows the noise bandwidth for the noise row (see below) |
+
+## The ramp's stop path
+The ramp stops straight from the detector: zcb (the threshold stage's output, s2 in the first cut) opens the ramp's
+N-side stop switch and zc, one inverter later, the P-side one. The crossing latch in the phase generator still sets
+on zc and takes the detector and the ramp's enable switches off a few gate delays later. MI2 was widened to drive
+the P stop switch. CPO on the first-stage output cuts the detector's noise bandwidth: the noise bench (105 C, runs
+with the lean comparators) gives 1221 / 1003 / 673 MHz at ff_hot / tt / ss_cold, and the delay from the summing-node
+crossing grows by about 0.1 ns (0.49 ns at tt in the ramp bench). The figures below are from the first cut, without
+CPO and with zc loaded by kit gates.
 
 ## Bench
 Each summing node has 0.43 pF to vcm (0.35 V through 20 ohm) and 125 fF to a 100 ohm ramp source that plays the
