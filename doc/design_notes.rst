@@ -75,3 +75,49 @@ Fix: six delay cells in the phase generator's preset chain: the preset now lasts
 ss_cold and 2.0 ns at ff_hot (phase generator block bench at each corner). The crossing margin pays for it:
 4.98 ns at tt and 3.82 ns at ss_cold before the change, about 1 ns and 1.5 ns less after it, still over the 1.5 ns
 row.
+
+6. The first conversion after power-up overshot by 28 mV more
+-------------------------------------------------------------
+
+Seen: with one warm-up cycle, the ramp bench's second conversion overshot 190 mV against 162 mV in every later one
+(prototype run build/ramp/rates).
+
+Cause: the bias lines and the bootstrapped switches have not settled after one cycle from all-zero nodes.
+
+Fix: two warm-up cycles in every converter bench (t0 = 50 ns).
+
+7. Every code came out one sample late
+--------------------------------------
+
+Seen: the first staircase of this cut gave codes 9, 7, 23, 39, ... against 5.9, 22.1, 38.3, ...: a constant -14 LSB
+and a wrong first code.
+
+Cause: the read-out was moved to 1 ns after the logic's output edge to shorten the bench, but d_cosim puts about
+1.08 ns of delay on its outputs, so each read caught the previous sample's code. Found by saving every comparator
+bit and the output bits and reading the edges (run build/int/diag2): the output changed 1.08 ns after the clock.
+
+Fix: read 3 ns after the edge.
+
+8. The next stage's comparator inputs made the ramp nonlinear
+-------------------------------------------------------------
+
+Seen: on the stage's own bench the overshoot spread over the span was 8.8 mV at tt, against 4.5 mV with plain
+capacitors in place of the six comparator inputs of the next stage.
+
+Cause: each comparator samples through a 0.5u/1u transmission gate into 20 fF. Its resistance changes several times
+over the output range, so the plates lag the ramp by a level-dependent amount and catch up after the stop, moving
+the held output. Replacing the gate by a short gave 2.6 mV; narrower tap gates did not help (runs build/tap/r_*).
+
+Fix: input gates of 2u/4u in the comparator and its dummy input network: 3.0 mV at tt.
+
+9. The next stage's bootstrapped switch discharges the held output
+------------------------------------------------------------------
+
+Seen: at 5 MS/s the held output fell by about 0.3 V a few ns after the next stage had sampled it.
+
+Cause: when the next stage's phase 1 ends, its boot capacitor's bottom plate is pulled to vss while the boosted gate
+still holds its bottom-plate switch on, which connects the input (this stage's output) to vss. The sample itself is
+taken just before, on p1e, so the codes are not affected; the charge is wasted. Measured in the bootstrapped
+switch's note (open items), with a trial fix that closes the path but leaves 40 to 85 mV of charge kick.
+
+Status: open (the bootstrapped switch's note).

@@ -92,3 +92,84 @@ Minor findings
   target is not built yet (signoff/pending).
 - R13: detector noise recomputed at 218 uV (total 268 uV against 350 uV); covered by the noise bench (estimate from
   .noise plus kT/C).
+
+Review of the first whole converter (F1 to F11) and of the revised plan (G1 to G5)
+--------------------------------------------------------------------------------------
+
+The first converter on transistors was read as a design review, and the revised plan was read again by a reviewer
+with no part in it. These are the findings and what covers them now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1, G5
+     - The ramp's 120 uA per side and about 120 uA per stage of booster and reference branches were static, so
+       energy per conversion rose as the clock slowed.
+     - serious
+     - The ramp draws current only in phase 2, from its start to the crossing; its boosters are gone. Only the
+       bias branches and the ladder are static.
+     - ``make rates`` (power and energy per conversion at 5, 10, 20, 40 MS/s and clock stopped, recorded in
+       doc/rates.rst). The clock-stopped share against the 10 % line is given there, and stays in
+       signoff/pending while it misses.
+   * - F2
+     - Four gain-boosting loops per stage in the ramp, with compensation capacitors and no stability shown.
+     - serious
+     - Plain cascodes, no loop anywhere in the IP.
+     - The ramp's schematic; the residue bench at every corner.
+   * - F3, G1
+     - Residue 2.39 % at ss_cold: the overshoot changed with output level because the sources' turn-off moved
+       with level.
+     - serious
+     - Decided on the ramp's own bench on the stage's real load: one ramp, stopped straight from the detector,
+       with the stop switch beside the main device. Its overshoot spread at ss_cold is under the 4 mV line, so the
+       coarse/fine transfer was not needed.
+     - The ramp's block bench at three corners (its note); the residue row at every corner.
+   * - F4
+     - The noise bench integrated the detector over a fixed 1.25 GHz and left out the ramp and stage 2.
+     - serious
+     - Every term from the circuit: the detector over its own noise bandwidth, the ramp's current noise over the
+       detector delay, stage 2 (its sampling included) and kT/C; the integration in Python with known-answer
+       tests.
+     - The noise row at every corner; tests/test_measure.py.
+   * - F5, F11, G4
+     - About 350 CPU-minutes for the sign-off run; the staircase did not finish in 60 minutes on a second machine.
+     - serious
+     - Hand-drawn phase generator (54 MOSFETs against 146) and lean comparators (23) and DAC drive (92 against
+       128), dummy comparators reduced to their input networks, two warm-up cycles, and the analog truncation
+       tolerance put back to ngspice's default in the decks that hold the digital bridges (ngspice cuts it to 1
+       when they are present).
+     - The bench times record and the CPU-minutes that CI prints.
+   * - F6
+     - The residue bench stopped at "timestep too small" at vdd, which had no decoupling.
+     - serious
+     - About 100 pF of MIM decoupling on the supply inside adc_core (and in the stage benches).
+     - Every converter bench runs to its end at every corner in the sign-off run.
+   * - G2
+     - A source switched off at the crossing would start each ramp from a different state.
+     - serious
+     - The current runs into the presets for a fixed window before each ramp, and the gate lines have no
+       decoupling, so they recover within about 0.4 ns.
+     - The ramp's block bench: rate over the span at 40 MS/s, 5 MS/s and after an idle clock.
+   * - G3
+     - At 5 MS/s the held residue would droop for 94 ns.
+     - serious
+     - The next stage samples a fixed delay after this stage's crossing (about 0.8 ns at tt), or at its own clock
+       edge if the stage never crosses.
+     - The residue bench prints the held output's change over the 0.3 ns before stage 2 samples it; the ramp
+       bench prints the droop the old scheme would have seen at 5 MS/s; ``make rates`` converts at 5 MS/s.
+
+- F7: the bootstrapped switch reached 1.56 V across a device pair at ff_hot. Its plate switches now sit in an
+  isolated p-well tied to the input while tracking; the startup bench prints the largest terminal-pair voltage
+  (stress_v) at every corner.
+- F8: the droop of o1p at ss_cold came from the old ramp's turn-off; with the stop switch beside the main device the
+  held output stays put (residue bench, droop_mv).
+- F9: one install step (scripts/setup.sh) serves make sim, make test and CI; a test runs the staircase plot on a
+  committed record.
+- F10: every comparator output carries the logic's input load in the converter bench, and the residue bench loads
+  stage 2 with stage 3's input network (bootstrapped switches, array and six comparator inputs).

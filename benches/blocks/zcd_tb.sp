@@ -48,7 +48,7 @@ Vdda vdda vdd 0
 Iba iba 0 20u
 Rba iba 0 1meg
 Cba iba 0 1p
-Xza vdda vss vxpa vxna en iba zca zcd
+Xza vdda vss vxpa vxna en iba zca zca_b zcd
 * zc load: one nor3 input, one nor2 input, 5 fF wire-load estimate
 Xla1 la1 zca vss vss vdd vss sg13g2_nor3_1
 Xla2 la2 zca vss vdd vss sg13g2_nor2_1
@@ -57,7 +57,7 @@ Cwa zca 0 5f
 Ibb ibb 0 20u
 Rbb ibb 0 1meg
 Cbb ibb 0 1p
-Xzb vdd vss vxnb vxpb en ibb zcb zcd
+Xzb vdd vss vxnb vxpb en ibb zcb zcb_b zcd
 Xlb1 lb1 zcb vss vss vdd vss sg13g2_nor3_1
 Xlb2 lb2 zcb vss vdd vss sg13g2_nor2_1
 Cwb zcb 0 5f
@@ -66,7 +66,11 @@ Cwb zcb 0 5f
 Vnp vnp 0 dc {vcm} ac 1
 Vnn vnn 0 dc {vcm}
 Ibn ibn 0 20u
-Xzn vdd vss vnp vnn vdd ibn zcn zcd
+Xzn vdd vss vnp vnn vdd ibn zcn zcn_b zcd
+* each zcb on the gate of one ramp N stop switch
+Xlza 0 zca_b 0 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=1
+Xlzb 0 zcb_b 0 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=1
+Xlzn 0 zcn_b 0 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=1
 Cwn zcn 0 10f
 
 Evd vd 0 vxpa vxna 1

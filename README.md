@@ -15,8 +15,9 @@ from 65 nm, 1 V to SG13G2 at 1.2 V. What changed from it, and why:
 - The asymmetric output swing with its reference offset is kept: an offset capacitor (0.14 Cf) shifts each residue
   by the nominal ramp overshoot, and the output is preset to the rails and ramped up from -VDD.
 - Stage 3 drives a dummy stage input so that all three stages see the same load, ramp rate and overshoot.
-- In this cut the ramp's current sources are static (steered between the output and a dump node) for rate
-  linearity, so the ramp does not yet scale its energy with the clock; see signoff/pending.
+- The ramp draws current only in phase 2, from its start to the crossing, and the detector stops it directly, with
+  plain cascodes and no loop. Each stage's successor samples a fixed delay (about 0.8 ns) after the crossing rather
+  than at the clock edge, so the held residue does not droop longer as the clock slows.
 
 A datasheet is not written yet (signoff/pending).
 
@@ -26,8 +27,8 @@ Full scale is 1.0 Vpp differential (vrefp - vrefn = 0.85 - 0.35 V), so 1 LSB is 
 
 ```
  vinp/vinn --> STAGE 1 --> STAGE 2 --> STAGE 3 --> FLASH (3 comparators) + dummy stage input
-  (50 ohm)     phases on    phases on   phases on   phases on ckb
-               ck           ckb         ck                |
+  (50 ohm)     phases on    phases on   phases on   phases on ckb; each stage samples a fixed delay after the
+               ck           ckb         ck          previous crossing (xd) or at its own clock edge
                  t1[6]        t2[6]       t3[6]    f[3]   |
                    \___________|___________|________/     v
  clk --> clkbuf --> ck, ckb                zc_align (alignment, redundancy correction) --> dout[7:0]
@@ -35,6 +36,7 @@ Full scale is 1.0 Vpp differential (vrefp - vrefn = 0.85 - 0.35 V), so 1 LSB is 
  ibias (20 uA) --> bias mirrors --> each stage's ramp and detector
 
  STAGE = stage_core [phasegen, bootsw x2, topsw, capdac, dacsw, cfsw x2, zcd, ramp] + 6 x bdc
+ dummy stage input = bootsw x2, topsw, capdac, 3 x bdcin; about 100 pF of MIM decoupling on the supply
 ```
 
 Each stage is a flip-around MDAC with gain 4, 2.5 bits (six comparators, +-1/8 full-scale redundancy):
@@ -81,10 +83,13 @@ On a fresh machine of this project's kind (ngspice, xschem, Icarus Verilog, Yosy
 PDK_ROOT, as on the project's machines):
 
     make sim     # the staircase at typical on transistors; codes in build/staircase_tt.txt, plot build/staircase_tt.png
-    make test    # the project's own tests (measurement code, generated files current)
+    make test    # the project's own tests (measurement code, plot, generated files current)
+
+Each installs the Python packages it uses (scripts/setup.sh: pytest, matplotlib, numpy) where they are missing.
 
 Other targets: `make netlist` (xschem leaves to netlist/), `make rtl` (zc_align for the benches' d_cosim),
-`make cases` (over-range cases), `make signoff` (the sign-off command on every configuration in signoff/).
+`make cases` (over-range cases), `make rates` (power and energy per conversion against clock rate, written to
+doc/rates.rst), `make sine64`, `make signoff` (the sign-off command on every configuration in signoff/).
 
 ## Sign-off
 

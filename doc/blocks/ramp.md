@@ -5,7 +5,7 @@ capacitors, no loop. Bench: benches/blocks/ramp_tb.sp, which runs the whole stag
 
 ## How it works
 Each output has one current source: a PMOS main device MPO with a plain cascode MPC on outp, an NMOS main device MNO
-with a plain cascode MNC on outn, 120 uA each. Two series switches sit between the main device and its cascode:
+with a plain cascode MNC on outn, 140 uA each. Two series switches sit between the main device and its cascode:
 
 | signal | switch (P / N side) | role |
 |---|---|---|
@@ -35,17 +35,50 @@ The reasons are also beside each device in the schematic.
 | device | size | why |
 |---|---|---|
 | MPR, MPX, MPY | 6.6u/0.2u | 20 uA each; L 0.2u keeps the P gate line near 0.4 ns |
-| MPO | 39.6u/0.2u, 6 fingers | 6:1, 120 uA at about 0.12 V overdrive |
+| MPO | 46.2u/0.2u, 7 fingers | 7:1, 140 uA; 6:1 left 1.24 ns of crossing margin at ss_cold (failure 8) |
 | MPC, MPRC, MPXC, MPB1 | 40u/0.13u, and 6.6u/0.13u at 1/6 the current | about 0.1 V saturation voltage at the top of the span |
-| MNR, MNX / MNO | 4u/0.4u / 23u/0.4u, 6 fingers | L 0.4u for output resistance; 5.75:1 so In matches Ip at tt |
+| MNR, MNX / MNO | 4u/0.4u / 26.8u/0.4u, 7 fingers | L 0.4u for output resistance; 6.7:1 so In matches Ip at tt |
 | MNC, MNRC, MNB1 | 24u/0.25u, 4u/0.25u | plain cascode, L 0.25u |
 | MPB2 / MNB2 | 1.8u/0.3u / 0.7u/0.3u | triode devices that set the main devices' drain voltages |
 | MNXS | 0.15u/4u, gate on vdd | about 1 uA start-up leak, see failure 5 |
-| MPS, MPE / MNS, MNE | 20u / 10u, L 0.13u | below 10 mV drop at 120 uA |
+| MPS, MPE / MNS, MNE | 20u / 10u, L 0.13u | about 10 mV drop at 140 uA |
 | MPRE / MPREP | 8u / 20u | presets, as before |
 
 ## Measured
-PLACEHOLDER
+benches/blocks/ramp_tb.sp runs the whole stage_core with the DAC code fixed at D = 0 (t1..t3 set) on its next stage's
+input network (bootstrapped switches, array and six comparator inputs, sampling a fixed delay after the crossing).
+It converts seven levels whose final residues span -0.45 .. +0.45 V, then the top level once at 5 MS/s (a 200 ns
+period), once after the clock has been held for 500 ns, and once more at 40 MS/s. Figures:
+- overshoot_pp_mv: spread over the seven levels of the output's move from the summing-node crossing to the next
+  stage's sampling instant; this is what reaches the residue.
+- rate_spread_pct: spread of the output slope at the crossing (ngspice deriv, which reports "ft_polyfit failed" on
+  some points, so this figure is rough).
+- rate_40, rate_5, rate_idle: mean rate from -0.6 to +0.1 V differential in the three top-level conversions, and
+  rate_5_pct, rate_idle_pct their change against rate_40.
+
+| figure | tt (build/int/ramp_tt2) | ss_cold (build/int/ramp_ss) | ff_hot (build/int/ramp_ff) |
+|---|---|---|---|
+| overshoot spread over the span, mV | 3.0 | 13.3 | 4.6 |
+| slope spread at the crossing, % | 3.2 | 19.5 | 2.8 |
+| rate over the span at 40 MS/s, V/ns | 0.2482 | 0.2152 | 0.2869 |
+| rate at 5 MS/s against 40 MS/s, % | +0.007 | -0.18 | 0.000 |
+| rate after a 500 ns idle clock against 40 MS/s, % | +0.014 | -0.52 | 0.000 |
+| crossing to the next stage's sample, ns | 1.38 | 2.1 | not read |
+
+The decision between a single ramp and the coarse/fine transfer was first made on a prototype bench (the stage on
+its next stage's array with plain capacitors for the comparator inputs, sampled 1 ns after the crossing): 2.6 mV of
+overshoot spread at ss_cold (run build/ramp/k3_ss), under the 4 mV line, so the single ramp stayed. On the stage's
+own bench with the real comparator inputs the spread at ss_cold is 13.3 mV, over that line. Two causes are known:
+right after the preset releases the ramp runs up to twice its rate for about 1 ns at ss_cold, so the lowest levels
+cross while it settles; and the output keeps moving by a few mV while the detector and the latch switch off around
+the sampling instant. Sharpening the preset release in the ramp (pre through two more inverters) took it to 9.8 mV
+but moved the 5 MS/s and idle rates by 1 % (run build/int/pres_ss), and a doubled Dz did not help (run
+build/int/dz_ss); neither is kept. The coarse/fine transfer of the architecture is the next step; it is not built,
+and the residue row stays open (signoff/pending).
+
+The droop printed by the bench (droop_5msps_mv, about -315 mV) is not the held residue's: after the next stage has
+sampled, its bootstrapped switch discharges the previous output when its phase 1 ends (bootsw note, open items). The
+residue bench's droop_mv (the held residue's change over the 0.3 ns before stage 2 samples) is the figure for G3.
 
 ## Design failures met
 Runs of prototype netlists in build/ramp (transients of a stage on its next stage's input, seven levels at three
@@ -70,3 +103,15 @@ corners; DC sweeps of the output current).
 7. The N sink first had L 0.2u / 0.13u: its current moved 8 % between outn 1.05 V and 0.35 V in a DC sweep (dc), most
    of the ramp's rate change. Fix: L 0.4u / 0.25u, 3 % (dck), with wider P devices for a lower saturation voltage
    (run k).
+
+## Earlier cuts
+The first three cuts are in this note's history. The first switched the cascode gates per cycle and drifted 9 % /
+21 % in rate; the second (prototypes only) tried source switching and steering; the third kept regulated cascodes
+and static currents steered to a dump node (3.5 % / 1.9 % rate spread at tt, 2.39 % residue error at ss_cold, static
+power). This fourth cut is the first with current only while ramping and no loop.
+
+## Failure met in the converter
+8. At 120 uA the converter's staircase at ss_cold crossed only 1.24 ns before the phase ended (sign-off run on the
+   working tree, row crossing_margin at least 1.5 ns): the ramp's load grew with the wider comparator input gates and
+   the preset lasts 3.15 ns there. Fix: 140 uA (7:1), 2.09 ns at ss_cold (run build/int/st7_ss), at the price of a
+   larger overshoot and its spread (the table above is from the 140 uA cell).
