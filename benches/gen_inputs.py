@@ -117,7 +117,7 @@ def rate_files(name, period, head):
                 points.append(f"{t * 1e9:.3f}n {{vcm{sign}({pwl[k - 1][1]:.6f})/2}}")
             points.append(f"{(t + EDGE if k else 0) * 1e9:.3f}n {{vcm{sign}({v:.6f})/2}}")
         lines.append(f"{source} {node} 0 pwl(" + " ".join(points) + ")")
-    tran = f"{head}\ntran {min(period / 250, 0.8e-9) * 1e9:.3f}n {tstop * 1e9:.3f}n uic\n"
+    tran = f"{head}\ntran 0.1n {tstop * 1e9:.3f}n uic\n"
     run = [head] + [f"meas tran c_{k} find code at={t * 1e9:.3f}n" for k, t in enumerate(reads)]
     window = (end + 0.2e-6, end + 1e-6) if stop else (T0, T0 + len(levels) * period)
     run.append(f"meas tran p_w avg ptot from={window[0] * 1e9:.3f}n to={window[1] * 1e9:.3f}n")

@@ -32,4 +32,36 @@ What changed the cost
 Per bench
 ---------
 
-TIMES_TABLE
+Wall time of each run in the clean-clone CI run of the README's results table (``bash .ci/run``, 2026-12-20), from
+the run folders' file times (deck written to log closed), one ngspice thread a run, eight runs sharing the 8-core
+machine with other work running beside them, so the wall times are a little above the CPU times. The whole CI run
+took 9,360 CPU-seconds (156 CPU-minutes) and 2,073 s of wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - simulated
+     - wall time per run
+     - runs in the sign-off
+   * - staircase (whole converter, alignment logic in Icarus)
+     - 518 ns, 20.7 cycles
+     - 1,250 .. 1,316 s (about 62 s per simulated cycle)
+     - 8 (three corners, five mismatch samples)
+   * - residue (stages 1 and 2, stage 3's input network)
+     - 655 ns
+     - 677 .. 700 s
+     - 3
+   * - startup (bootstrapped switch and its plates)
+     - 700 ns
+     - 63 .. 70 s
+     - 3, and 3 more for the planted fault
+   * - noise (.ac, .noise and a short transient)
+     - (frequency analyses)
+     - 28 .. 31 s
+     - 3
+
+The staircase is still the long pole: its eight runs make up most of the 156 CPU-minutes. On a 2-core machine the
+CI run would take about 80 minutes of wall time, inside CI's 120.
+
+``make rates`` (not in CI) runs seven converter decks of 0.2 to 1.35 us; the 5 MS/s ones are the longest.

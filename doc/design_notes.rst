@@ -121,3 +121,14 @@ taken just before, on p1e, so the codes are not affected; the charge is wasted. 
 switch's note (open items), with a trial fix that closes the path but leaves 40 to 85 mV of charge kick.
 
 Status: open (the bootstrapped switch's note).
+
+10. The slow-clock runs stopped at "timestep too small"
+-------------------------------------------------------
+
+Seen: the first ``make rates`` runs at 5 MS/s stopped at "timestep too small" in the isolation diode of a
+bootstrapped switch's p-well (tt at 756 ns, ff_hot at 43 ns), while the 10 to 40 MS/s runs finished.
+
+Cause: the 5 MS/s decks used a 0.8 ns maximum step to shorten their 1.35 us of simulated time; the other decks use
+0.1 ns.
+
+Fix: 0.1 ns in every rates deck.

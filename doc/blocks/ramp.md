@@ -56,19 +56,23 @@ period), once after the clock has been held for 500 ns, and once more at 40 MS/s
 - rate_40, rate_5, rate_idle: mean rate from -0.6 to +0.1 V differential in the three top-level conversions, and
   rate_5_pct, rate_idle_pct their change against rate_40.
 
-| figure | tt (build/int/ramp_tt2) | ss_cold (build/int/ramp_ss) | ff_hot (build/int/ramp_ff) |
+| figure | tt (build/int/rampfin_tt) | ss_cold (build/int/rampfin_ss) | ff_hot (build/int/rampfin_ff) |
 |---|---|---|---|
-| overshoot spread over the span, mV | 3.0 | 13.3 | 4.6 |
-| slope spread at the crossing, % | 3.2 | 19.5 | 2.8 |
-| rate over the span at 40 MS/s, V/ns | 0.2482 | 0.2152 | 0.2869 |
-| rate at 5 MS/s against 40 MS/s, % | +0.007 | -0.18 | 0.000 |
-| rate after a 500 ns idle clock against 40 MS/s, % | +0.014 | -0.52 | 0.000 |
-| crossing to the next stage's sample, ns | 1.38 | 2.1 | not read |
+| overshoot spread over the span, mV | 4.1 | 19.6 | 3.9 |
+| slope spread at the crossing, % | 3.4 | 20.3 | 2.5 |
+| rate over the span at 40 MS/s, V/ns | 0.2854 | 0.2470 | 0.3300 |
+| rate at 5 MS/s against 40 MS/s, % | +0.016 | +0.032 | 0.000 |
+| rate after a 500 ns idle clock against 40 MS/s, % | +0.016 | +0.39 | 0.000 |
+| the conversion after that, against 40 MS/s, % | +0.029 | +0.94 | +0.005 |
+
+At 120 uA (6:1) the same bench gave 3.0 / 13.3 / 4.6 mV of overshoot spread (runs build/int/ramp_tt2, ramp_ss,
+ramp_ff); the ramp now runs at 140 uA for the crossing margin at ss_cold (failure 8).
 
 The decision between a single ramp and the coarse/fine transfer was first made on a prototype bench (the stage on
 its next stage's array with plain capacitors for the comparator inputs, sampled 1 ns after the crossing): 2.6 mV of
 overshoot spread at ss_cold (run build/ramp/k3_ss), under the 4 mV line, so the single ramp stayed. On the stage's
-own bench with the real comparator inputs the spread at ss_cold is 13.3 mV, over that line. Two causes are known:
+own bench with the real comparator inputs the spread at ss_cold is 13.3 mV at 120 uA and 19.6 mV at 140 uA, over
+that line. Two causes are known:
 right after the preset releases the ramp runs up to twice its rate for about 1 ns at ss_cold, so the lowest levels
 cross while it settles; and the output keeps moving by a few mV while the detector and the latch switch off around
 the sampling instant. Sharpening the preset release in the ramp (pre through two more inverters) took it to 9.8 mV
