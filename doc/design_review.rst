@@ -73,23 +73,24 @@ Minor findings
 - R7: only the next stage's p1e falling edge must precede this stage's p2 falling edge (by 100 ps); phase 2 is
   extended by at least 0.35 ns at ff_hot. Covered by the phase generator's block bench, which prints
   next_sample_lead (0.40 ns at tt).
-- R8: the comparator offset target needs a PMOS-input StrongARM behind 20 fF caps (3 sigma 21 mV). The comparator's
-  block bench measured its systematic trip errors (within 3 mV at tt, 24 mV at ss_cold for the +-312.5 mV cells); its
-  random spread was not simulated there (a Pelgrom estimate of 16 mV 3 sigma for the input pair is in its note).
-  The staircase's five mismatch samples draw it with the rest of the converter; the model's block run of all 21
-  offsets is not built yet (signoff/pending).
+- R8: the comparator offset target needs a PMOS-input StrongARM behind 20 fF caps (3 sigma 21 mV). Five fixed-seed
+  mismatch samples of the comparator's block bench give a 3 sigma of about 32 mV (its note), over that target; the
+  staircase's five mismatch samples, which draw it with the rest of the converter, stay within 1.01 LSB. The model's
+  block run of all 21 offsets is not built yet (signoff/pending).
 - R9: the residue budget's fixed terms are added linearly (3.4 mV); the ramp rate must hold within 1 % over the
-  crossing span. The ramp's block bench shows 3.5 % / 1.9 % at tt (missed, its note); the residue bench judges the
-  sum (its row is in signoff/pending while it misses).
+  crossing span. What reaches the residue is the overshoot's spread over the span: the ramp's block bench shows
+  4.1 / 19.6 / 3.9 mV at tt / ss_cold / ff_hot (its note), and the residue bench judges the sum (missed at ss_cold,
+  in signoff/pending).
 - R10: stages 2 and 3 track a previous output preset to 0 and VDD; the bootstrapped switch takes 0..VDD with no
-  terminal pair above 1.45 V at ff_hot. The bootstrapped switch's block bench shows 1.56 V at ff_hot (its block
-  note): not met yet, listed in signoff/pending.
+  terminal pair above 1.45 V at ff_hot. The startup bench prints stress_v at every locked corner (1.434 V at ff_hot
+  in its note's runs); at one crossed case (ss, 1.32 V, 0 C) it reaches 1.509 V (doc/crossed_corners.rst, listed in
+  signoff/pending).
 - R11: random latch states at power-up could turn on both reference switches of a unit; the half-unit DAC needs no
   decode, each switch pair is break-before-make and off in phase 1. The DAC switches' block bench shows no time
   with both switches of a unit on at any corner (its note); the converter benches power up from all-zero nodes
   and include the references' current in the power figure.
-- R12: below 5 MS/s the held residue droops; rows are stated from 5 to 40 MS/s. A 5 MS/s transistor run as a make
-  target is not built yet (signoff/pending).
+- R12: below 5 MS/s the held residue drooped; each stage's successor now samples a fixed delay after its crossing.
+  ``make rates`` converts four levels at 5, 10, 20 and 40 MS/s; the codes agree within 1 LSB (doc/rates.rst).
 - R13: detector noise recomputed at 218 uV (total 268 uV against 350 uV); covered by the noise bench (estimate from
   .noise plus kT/C).
 

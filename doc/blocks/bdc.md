@@ -40,7 +40,14 @@ the strength of the p1b driver (failure 6).
   against the fixed 20 fF caps.
 - Tap gates 2u/6u: the PMOS at three times the NMOS keeps the gate's conductance near-symmetric about 0.6 V, which
   keeps the StrongARM's common-mode kick common mode (failure 1).
-- Input gates 0.5u/1u: tau with the top switch about 50 ps, inside the 0.2 ns aperture budget against the MDAC.
+- Input gates 2u/4u (NMOS/PMOS). They were 0.5u/1u (tau with the top switch about 50 ps), but their resistance
+  changes several times over the input range, so the plates lagged the previous stage's ramp by a level-dependent
+  amount and caught up after its stop, moving the held residue: the ramp bench's overshoot spread at tt was 8.8 mV
+  with them and 3.0 mV with 2u/4u (design notes, note 8). The trip points and decision times in the table below are
+  from the 0.5u/1u gates. With 2u/4u the block bench gives offsets of -7.5 / +3 / -4.5 / -1.5 mV at tt, -6 / +1.5 /
+  -3 / 0 mV at ss_cold and 0 / 0 / 0 / 0 mV at ff_hot for the +62.5 / -312.5 / +312.5 / 0 mV cells (runs
+  build/bdc2/tt, ss, ff; the ss_cold +-312.5 mV cells improve from about 23 mV); the decision times were not
+  re-read.
 - Output latch: MWT = MWB = 1u so op and on carry the same load. MHT 0.7u is the widest pull-up that MWT still
   overrides quickly when t falls against it. MHB 0.5u only has to lift tb.
 

@@ -15,3 +15,5 @@ bottom step instead of 0.76 (a short check deck, build/hB/chk_bdcin). The inputs
 the falls of p1e and p1 (0.1 ns), while the bottoms still track with the tops floating.
 
 No bench of its own: the cell is the bdc's input network copied device for device (see the bdc note).
+
+The input gates follow the comparator's: 2u/4u (the comparator's note).
