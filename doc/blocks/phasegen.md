@@ -150,3 +150,7 @@ inverters (84 MOSFETs) can also go.
   input get a kick. The old cell had the opposite order, because each comparator made p1b from p1.
 - Not run: mismatch, and the new ports inside the stage and the converter. stage_core, stage, adc_core and the
   comparator still use the old ports.
+
+## Open
+- ren (the NOR of pre, zc and the latch) no longer drives anything: the ramp now stops on the detector's zc and zcb
+  directly and starts on zen. Its six devices and the port stay until the next change of the cell's ports.
