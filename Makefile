@@ -6,6 +6,7 @@
 #   make cases     over-range inputs (+-130 % of full scale) and steps back into range, at typical
 #   make rates     the converter at 5, 10, 20, 40 MS/s and clock stopped, power and energy per conversion
 #   make sine64    the 64-sample coherent sine on transistors at typical
+#   make layout    stage_core drawn by Magic (layout/stage_core.tcl): build/layout/*.gds and doc/stage_core_layout.png
 #   make test      the project's own tests (measurement code, plot, generated files up to date)
 #   make signoff   the sign-off command on every configuration in signoff/
 export PDK_ROOT ?= /opt/pdk
@@ -17,12 +18,18 @@ NETLISTS := $(LEAVES:%=netlist/%.spice)
 VVP := build/rtl/zc_align_cosim.vvp
 CASES := tests/cases
 INPUTS := $(CASES)/staircase_pwl.inc $(CASES)/staircase_meas.inc $(CASES)/cases_pwl.inc $(CASES)/cases_meas.inc \
-          $(CASES)/residue_pwl.inc $(CASES)/residue_meas.inc $(CASES)/sine64_meas.inc \
+          $(CASES)/residue_pwl.inc $(CASES)/residue_meas.inc $(CASES)/residue_therm.inc $(CASES)/sine64_meas.inc \
           $(CASES)/rates_40_pwl.inc
 
-.PHONY: all setup netlist rtl inputs sim cases sine64 rates test signoff clean
+LAYOUT_TCL := $(wildcard layout/*.tcl)
+LAYOUT_BLOCKS := topsw capdac bootsw dacsw cfsw zcd ramp phasegen
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-all: netlist rtl inputs
+.DELETE_ON_ERROR:
+
+.PHONY: all setup netlist rtl inputs layout sim cases sine64 rates test signoff clean
+
+all: netlist rtl inputs layout
 
 # the Python packages that sim, test and CI use
 setup:
@@ -34,6 +41,26 @@ netlist/%.spice: xschem/%.sch scripts/netlist.sh
 	scripts/netlist.sh $< $@
 
 rtl: $(VVP)
+
+layout: build/layout/stage_core.gds
+
+# Magic draws every block and stage_core; markers.py adds the layers Magic does not write; the cells with an
+# isolated p-well get their own flat extraction with the drawn isolboxes (signoff's 'extracted' for them)
+build/layout/stage_core.gds: $(LAYOUT_TCL) layout/markers.py layout/split.py layout/extracted.py layout/plot.py $(NETLISTS) spice/stage_core.spice
+	rm -rf build/layout && mkdir -p build/layout/own
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/stage_core.tcl </dev/null >build/layout/magic.log 2>&1 \
+	    || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON) layout/markers.py build/layout/stage_core.gds
+	$(PYTHON) layout/split.py build/layout/stage_core.gds build/layout $(LAYOUT_BLOCKS)
+	for cell in bootsw stage_core; do \
+	    schematic=netlist/$$cell.spice; [ -f $$schematic ] || schematic=spice/$$cell.spice; \
+	    EXTRACT_CELL=$$cell EXTRACT_GDS=build/layout/$$cell.gds EXTRACT_OUT=build/layout/own/$$cell.magic.spice \
+	        magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null >build/layout/own/$$cell.log 2>&1 \
+	        || { tail -20 build/layout/own/$$cell.log; exit 1; }; \
+	    $(PYTHON) layout/extracted.py build/layout/own/$$cell.magic.spice build/layout/$$cell.gds $$schematic $$cell \
+	        build/layout/own/$$cell.spice || exit 1; \
+	done
+	$(PYTHON) layout/plot.py build/layout/stage_core.gds doc/stage_core_layout.png
 
 $(VVP): rtl/zc_align.sv rtl/zc_align_cosim.sv
 	mkdir -p $(dir $@)

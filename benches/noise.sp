@@ -1,5 +1,6 @@
 * noise: input-referred noise of stage 1 at the run's corner, each term from the circuit
 * Writes the spectra and capacitances; noise_post.py integrates them and prints each term and noise_uv.
+* Under the sign-off command, benches/noise_run.py runs it with the wiring of the drawn core (c_sum, c_out, c_in, c_zc).
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
@@ -7,6 +8,9 @@
 .include cells.inc
 .param vdd=1.2
 .param vmid={vdd/2}
+
+* wiring of one side of stage_core: the schematic's estimates, replaced by the extracted core's under sign-off
+.param c_sum=6f c_out=15f c_in=10f c_zc=5f
 
 vsup vdd 0 {vdd}
 vrp vrefp 0 0.85
@@ -38,7 +42,7 @@ cza iza 0 1p
 xz vdd 0 xa xb vdd iza zca zcba zcd
 * zc's load: the ramp's stop switch and the crossing latch
 xsa sda zca vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 m=1
-cwa zca 0 5f
+cwa zca 0 {c_zc}
 
 * summing-node and sampling capacitance of one side, detector gates included
 vcs cst 0 0.35 ac 1
@@ -48,10 +52,11 @@ vcbn cbn 0 {vmid}
 rcns cns vrefn 1meg
 izc izc 0 20u
 xzc vdd 0 cst cns 0 izc zcc zcbc zcd
+cwsum cst 0 {c_sum}
 
 * output load of one side in phase 2 (vl carries the ac input): this stage's Cf in series with its summing
-* node, the Cf switch, the next stage's input (bootstrapped switch, array, six comparators) and the wire
-* estimates of stage_core and stage
+* node, the Cf switch, the next stage's input (bootstrapped switch, array, six comparators) and the wiring of
+* the output and of the next stage's input
 vl lo 0 {vmid} ac 1
 vp2 p2on 0 {vdd}
 xcl 0 sl vrefn vrefn vrefn vrefn vrefn vrefn bfl vrefn sln vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn capdac
@@ -69,13 +74,15 @@ xb3 vdd 0 lo mid vrefn vrefn vrefn p2on 0 p2on bdcin
 xb4 vdd 0 lo mid vrefn vrefn vrefn p2on 0 p2on bdcin
 xb5 vdd 0 lo mid vrefn vrefn vrefn p2on 0 p2on bdcin
 xb6 vdd 0 lo mid vrefn vrefn vrefn p2on 0 p2on bdcin
-cwo lo 0 15f
-cwi lo 0 10f
+cwo lo 0 {c_out}
+cwi lo 0 {c_in}
 
 * sampled summing nodes: switches on, bottom plates on the input's level
 vtest tstp 0 0 ac 1
 xts 0 vrefn sxp sxn p2on topsw
 xks 0 sxp mid mid mid mid mid mid mid vrefn sxn mid mid mid mid mid mid mid vrefn capdac
+cwksp sxp 0 {c_sum}
+cwksn sxn 0 {c_sum}
 
 * detector delay: the summing nodes as in phase 2 (array sampled on vrefn, Cf bottom plates on the outputs),
 * the outputs step 0.3 V below mid-span after the tops are released, then ramp through it at the stage's rate
@@ -95,7 +102,9 @@ rtd itd 0 1meg
 ctd itd 0 1p
 xzd vdd 0 dxp dxn ens itd zcd_out zcbd zcd
 xsd sdd zcd_out vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 m=1
-cwd zcd_out 0 5f
+cwd zcd_out 0 {c_zc}
+cwdsum dxp 0 {c_sum}
+cwdsumn dxn 0 {c_sum}
 
 .control
 set num_threads=1

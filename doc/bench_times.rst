@@ -65,3 +65,15 @@ The staircase is still the long pole: its eight runs make up most of the 156 CPU
 CI run would take about 80 minutes of wall time, inside CI's 120.
 
 ``make rates`` (not in CI) runs seven converter decks of 0.2 to 1.35 us; the 5 MS/s ones are the longest.
+
+With the drawn core
+-------------------
+
+Every bench that holds a stage now simulates the extracted stage_core (about 2,600 wiring capacitors a stage) and
+the extracted blocks of the flash's phase generator and the dummy stage input. On this project's 8-core machine,
+2026-12-20, with both configurations run side by side on the tree of the layout commit: ``signoff run
+signoff/adc.toml`` took 33 minutes of wall time and 175 CPU-minutes (a staircase about 17 CPU-minutes, a residue run
+about 12), and ``signoff run signoff/stage_core.toml`` 8 minutes and 18 CPU-minutes (DRC, LVS and extraction of nine
+cells in under a minute, the core bench about 6 CPU-minutes a corner, the planted layout fault 20 s). Together about
+193 CPU-minutes, inside the 200 that CI's two hours on two cores allow, with little to spare: the staircase is
+still the long pole, and the extraction did not make it slower than the schematic run.

@@ -132,3 +132,82 @@ Cause: the 5 MS/s decks used a 0.8 ns maximum step to shorten their 1.35 us of s
 0.1 ns.
 
 Fix: 0.1 ns in every rates deck.
+
+11. The kit's transistor generator broke three layout rules
+-----------------------------------------------------------
+
+Seen: the first drawn blocks failed the kit's DRC on M1.b (neighbouring gate pads of multi-finger devices 0.08 um
+apart), on M2.b (the gate's via1 and metal2 too close to the source and drain metal2 on fingers under 0.58 um) and
+on M1.d (source and drain metal1 under the minimum area on fingers of 0.3 um or less). Each block first mended them
+its own way.
+
+Cause: Magic's sg13g2 MOS generator with its default options.
+
+Fix: one place, lay::devdef in layout/draw.tcl: the gates of several fingers are joined (conn_gates), a narrow
+device's gate via is drawn 0.15 um higher and 0.21 um clear of the source and drain metal2 in a wrapper cell, and a
+finger of 0.3 um or less gets a shorter gate pad and more metal1. Every block uses it.
+
+12. A second GDS write dropped the resistors' implant
+------------------------------------------------------
+
+Seen: the phase generator passed DRC alone, but stage_core failed EXTB.c (EXTBlock 0.2 um from pSD) at its four rppd
+resistors, and our own extraction of stage_core found no rppd at all.
+
+Cause: each block's GDS was written before stage_core's, in the same Magic session. A cell written a second time in
+one session comes out with other implants: the rppd cell's pSD over the resistor body was left off (a lone rppd cell
+written twice in a row shows it too). Its body then had no implant, so neither the kit's DRC nor Magic's extraction
+saw a resistor.
+
+Fix: Magic writes one GDS a run (stage_core, with every block in it) and layout/split.py cuts each block out of it.
+markers.py adds its layers inside the cell that draws the device, so every level sees them.
+
+13. Magic split the isolated p-well into one net a device
+---------------------------------------------------------
+
+Seen: Magic's extraction of the bootstrapped switch gave each device in the isolated p-well a body net of its own,
+and signoff's LVS and extraction stop at the kit's isolbox (its LVS: "neither a defined subcircuit nor a device of
+the kit"; its extraction: "Magic can't extract the isolbox").
+
+Cause: Magic extracts hierarchically, and the p-well over the deep n-well joins the device cells' bodies only when
+they are in one cell; Magic has no isolbox device, and signoff's netlist reader has no isolbox either.
+
+Fix: ``make layout`` extracts bootsw and stage_core itself, flattened (layout/extract.tcl), so that the well is one
+net, and layout/extracted.py adds one isolbox a drawn ring and gives the nets the schematic's names. signoff takes
+that netlist as the cells' ``extracted`` and matches it with the schematic in its pex check. The LVS of the two cells
+stays a 'tool:' row in signoff/pending, and netgen on the same netlist (tests/test_layout.py) stands in for it.
+
+14. The drawn core missed its crossing deadline
+-----------------------------------------------
+
+Seen: the first core bench on the extracted core (``signoff sim signoff/stage_core.toml core --corner tt``) gave a
+residue error of 43.6 %: level 2 crossed at 125.8 ns, after the clock edge at 125 ns.
+
+Cause: the phase generator's wiring. Its small devices (0.3 to 2 um) had been sized for about 10 fF a node, and the
+drawn block put 20 to 55 fF on each internal node, three quarters of it coupling between neighbouring tracks at
+0.5 um pitch. Its block bench on the extracted block at tt: preset 3.88 ns instead of 2.32 ns, Dz 2.12 ns instead of
+0.79 ns, p1 to p2 gap 0.77 ns instead of 0.28 ns.
+
+Fix, in steps: the tracks and spines of every block at 1 um pitch (about 25 % less on each node); the phase
+generator sized for its drawn wiring (the RC delays' resistors shortened, CZ halved, its drivers of p1, p2, xd, qb,
+zen, zd and stb widened; its block note has the figures); the core's spines on the side nearer their pins; the
+detector's CPO removed, since the drawn po already carries more than CPO added; and the ramp at 180 uA (nine units)
+instead of 140 uA, because the next stage's bottom plates now carry 40 to 60 fF of wiring each, a quarter more load
+on the ramp. The core bench then met at tt (0.22 % with the second step) and at ff_hot, and the whole converter
+still missed its crossing deadline.
+
+Status: open. At ss_cold the drawn core still crosses about 5 ns later than its schematic (core bench, level 1):
+p2 starts 0.8 ns later, the preset is 1.3 ns longer than the pre-compensated schematic's, the ramp to the crossing
+takes 1.3 ns longer, the detector 0.7 ns and the crossing latch 0.3 ns longer, and Dz is 1 ns longer. The cure is a
+more compact drawing: the detector's first-stage nodes (po, dm and cs carry 33 to 50 fF each), the bottom-plate
+lines and the phase generator's nodes. The misses are in signoff/pending.
+
+15. A block's drawing came back from an earlier run
+---------------------------------------------------
+
+Seen: a block drawn twice in one session was shorted net to net in one case and had every device twice in another.
+
+Cause: Magic loaded the block's .mag that an earlier run had left in the layout folder, and the script drew on top.
+Saving a cell with ``save PATH`` also renamed it to the path, so later reads went to the file.
+
+Fix: lay::block deletes the block's .mag before it starts, and lay::keep sets the cell's file path apart and saves
+it under its own name.

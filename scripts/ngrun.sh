@@ -13,24 +13,6 @@ mkdir -p "$dir"
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$dir/.spiceinit"
 echo "set num_threads=1" >>"$dir/.spiceinit"
 cd "$dir"
-python3 - "$deck" "$root" >run.sp <<'PY'
-import re, sys
-from pathlib import Path
-deck, root = Path(sys.argv[1]), sys.argv[2]
-def inlined(path):
-    """The file's text with the project's own .include files read in (the kit's stay as lines)."""
-    def one(match):
-        target = path.parent / match[2]
-        return inlined(target) if target.is_file() else match[0]
-    return re.sub(r"(?im)^\.include\s+(['\"]?)([^'\"\s]+)\1[^\n]*$", one, path.read_text())
-def linked(match):
-    # ngspice lowers the case of sim_args and Icarus may then hang on a missing file: link it here instead
-    link = Path(f"cosim{match.start()}")
-    link.unlink(missing_ok=True)
-    link.symlink_to(Path(match[2].replace("$ROOT", root)))
-    return f"{match[1]}./{link}"
-text = re.sub(r'(?im)^(\.model(?=.*ivlng).*sim_args\s*=\s*\[\s*")([^"]+)', linked, inlined(deck))
-print(text.replace("$ROOT", root), end="")
-PY
+python3 "$root/benches/deck.py" "$deck" "$root" >run.sp
 ngspice -b run.sp >run.log 2>&1 || { tail -30 run.log >&2; exit 1; }
 grep -iE "^error|timestep too small" run.log >&2 || true

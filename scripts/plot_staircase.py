@@ -24,7 +24,7 @@ def main(folder, out):
     ax.plot(line, [v / LSB + 127.5 for v in line], color="0.6", label="ideal (mid-code)")
     ax.plot(vins, codes, "o", label="transistors")
     ax.set_ylabel("output code")
-    ax.set_title("singlerampadc staircase, 40 MS/s, tt (schematic)")
+    ax.set_title("singlerampadc staircase, 40 MS/s, tt (extracted core)")
     ax.grid(True, alpha=0.3)
     ax.legend(loc="upper left", fontsize=8)
     errors = [round(c) - (v / LSB + 127.5) - offset for c, v in zip(codes, vins)]

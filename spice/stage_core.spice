@@ -15,11 +15,4 @@ xcfn vdd vss bfn outn p2 cfsw
 xzcd vdd vss vxp vxn zen ibz zc zcb zcd
 xramp vdd vss outp outn ibr pre zen zc zcb ramp
 
-* wire-load estimates, about 0.1 fF/um: summing nodes 60 um, outputs 150 um, bottom plates 20 um
-cwxp vxp vss 6f
-cwxn vxn vss 6f
-cwop outp vss 15f
-cwon outn vss 15f
-cwfp bfp vss 2f
-cwfn bfn vss 2f
 .ends stage_core

@@ -58,8 +58,8 @@ C {lab_pin.sym} 240 260 0 0 {name=l33 lab=ckdb}
 C {lab_pin.sym} 280 260 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 280 230 0 0 {name=l35 lab=wl}
 C {lab_pin.sym} 280 290 0 0 {name=l36 lab=vss}
-T {DW: isolated p-well (nBuLay) of MS1..MS7, MB and MWI, n-ring on vdd} 460 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/isolbox.sym} 520 260 0 0 {name=DW model=isolbox l=12u w=8u spiceprefix=X}
+T {DW: isolated p-well (nBuLay) of MS1..MS7, MB and MWI, n-ring on vdd; size as drawn (ring outline 18.7 x 7.85 um)} 460 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/isolbox.sym} 520 260 0 0 {name=DW model=isolbox l=18.7u w=7.85u spiceprefix=X}
 C {lab_pin.sym} 520 200 0 0 {name=l37 lab=wl}
 C {lab_pin.sym} 520 260 0 0 {name=l38 lab=vdd}
 C {lab_pin.sym} 520 320 0 0 {name=l39 lab=vss}

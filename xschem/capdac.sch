@@ -36,8 +36,8 @@ T {CFBP: second Cf unit} 1340 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CFBP model=cap_cmim w=6.4u l=6.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=l15 lab=topp}
 C {lab_pin.sym} 1400 30 0 0 {name=l16 lab=bfp}
-T {COFFP: Coff 17.5 fF = 0.14 Cf: shifts the residue by -0.14 V against the ramp overshoot} 1540 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=COFFP model=cap_cmim w=3.36u l=3.36u m=1 spiceprefix=X}
+T {COFFP: Coff ~33 fF = 0.26 Cf: shifts the residue by -0.26 V against the ramp overshoot of the drawn core (0.14 Cf on the schematic before)} 1540 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=COFFP model=cap_cmim w=4.6u l=4.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l17 lab=topp}
 C {lab_pin.sym} 1600 30 0 0 {name=l18 lab=boffp}
 T {CH1N: Ch 62.5 fF (6.4u square, 1.5 fF/um2 + 0.04 fF/um): half-unit} -60 290 0 0 0.15 0.15 {}
@@ -72,8 +72,8 @@ T {CFBN: second Cf unit} 1340 290 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 240 0 0 {name=CFBN model=cap_cmim w=6.4u l=6.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 210 0 0 {name=l33 lab=topn}
 C {lab_pin.sym} 1400 270 0 0 {name=l34 lab=bfn}
-T {COFFN: Coff 17.5 fF = 0.14 Cf: shifts the residue by -0.14 V against the ramp overshoot} 1540 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 240 0 0 {name=COFFN model=cap_cmim w=3.36u l=3.36u m=1 spiceprefix=X}
+T {COFFN: Coff ~33 fF = 0.26 Cf: shifts the residue by -0.26 V against the ramp overshoot of the drawn core (0.14 Cf on the schematic before)} 1540 290 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 240 0 0 {name=COFFN model=cap_cmim w=4.6u l=4.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 210 0 0 {name=l35 lab=topn}
 C {lab_pin.sym} 1600 270 0 0 {name=l36 lab=boffn}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=vss}

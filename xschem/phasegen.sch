@@ -32,10 +32,10 @@ C {lab_pin.sym} 280 0 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} 280 -30 0 0 {name=l7 lab=ckr}
 C {lab_pin.sym} 280 30 0 0 {name=l8 lab=vss}
 T {MXN: with RX, discharges CX after ck rises} 300 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=RX w=0.5u l=18u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=RX w=0.5u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 -30 0 0 {name=l9 lab=ckbd}
 C {lab_pin.sym} 520 30 0 0 {name=l10 lab=ckr}
-T {RX: 9.4 kohm into CX: ckbd falls slowly, which ends p2 0.54 ns (ff_hot) after ck rises} 560 -60 0 0 0.15 0.15 {}
+T {RX: 3.6 kohm into CX and ~28 fF of drawn wiring: ckbd falls slowly, which ends p2 after ck rises} 560 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 780 0 0 0 {name=CX model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 -30 0 0 {name=l11 lab=ckbd}
 C {lab_pin.sym} 780 30 0 0 {name=l12 lab=vss}
@@ -53,21 +53,21 @@ C {lab_pin.sym} 280 240 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 280 210 0 0 {name=l19 lab=zr}
 C {lab_pin.sym} 280 270 0 0 {name=l20 lab=vss}
 T {MZN: with RZ, discharges CZ after zcp rises} 300 180 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 520 240 0 0 {name=RZ w=0.5u l=26u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 240 0 0 {name=RZ w=0.5u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 210 0 0 {name=l21 lab=zdb}
 C {lab_pin.sym} 520 270 0 0 {name=l22 lab=zr}
-T {RZ: 13.5 kohm into CZ: Dz 0.8 ns at tt, 1.2 ns at ss_cold, after the previous ramp has stopped} 560 180 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 780 240 0 0 {name=CZ model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+T {RZ: 2.1 kohm into CZ and ~27 fF of drawn wiring: Dz ~0.8 ns at tt, after the previous ramp has stopped} 560 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 780 240 0 0 {name=CZ model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 210 0 0 {name=l23 lab=zdb}
 C {lab_pin.sym} 780 270 0 0 {name=l24 lab=vss}
-T {CZ: 37 fF} 820 180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 240 0 0 {name=MZ2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {CZ: 19 fF} 820 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 240 0 0 {name=MZ2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 240 0 1 {name=l25 lab=zdb}
 C {lab_pin.sym} 1060 240 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 1060 210 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 1060 270 0 0 {name=l28 lab=zd}
-T {MZ2P: restores zdb} 1080 180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 240 0 0 {name=MZ2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MZ2P: restores zdb; 2u for ~28 fF of drawn wiring on zd} 1080 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 240 0 0 {name=MZ2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 240 0 1 {name=l29 lab=zdb}
 C {lab_pin.sym} 1320 240 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 1320 210 0 0 {name=l31 lab=zd}
@@ -86,13 +86,13 @@ C {lab_pin.sym} 280 480 0 0 {name=l38 lab=vdd}
 C {lab_pin.sym} 280 450 0 0 {name=l39 lab=e1}
 C {lab_pin.sym} 280 510 0 0 {name=l40 lab=p1e}
 T {ME2P: as ME1P} 300 420 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 480 0 0 {name=ME1N l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 480 0 0 {name=ME1N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 480 0 1 {name=l41 lab=ckbd}
 C {lab_pin.sym} 540 480 0 0 {name=l42 lab=vss}
 C {lab_pin.sym} 540 450 0 0 {name=l43 lab=p1e}
 C {lab_pin.sym} 540 510 0 0 {name=l44 lab=vss}
-T {ME1N: sampling edge on the clock, ~70 ps into 40 fF and the p1b driver} 560 420 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 480 0 0 {name=ME2N l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ME1N: sampling edge on the clock, into the gates, the p1b driver and ~70 fF of stage wiring} 560 420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 480 0 0 {name=ME2N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 480 0 1 {name=l45 lab=zd}
 C {lab_pin.sym} 800 480 0 0 {name=l46 lab=vss}
 C {lab_pin.sym} 800 450 0 0 {name=l47 lab=p1e}
@@ -123,26 +123,26 @@ C {lab_pin.sym} 800 720 0 0 {name=l62 lab=vss}
 C {lab_pin.sym} 800 690 0 0 {name=l63 lab=p1n}
 C {lab_pin.sym} 800 750 0 0 {name=l64 lab=vss}
 T {MAN: as MAP} 820 660 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 720 0 0 {name=MDP l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 720 0 0 {name=MDP l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 720 0 1 {name=l65 lab=p1n}
 C {lab_pin.sym} 1060 720 0 0 {name=l66 lab=vdd}
 C {lab_pin.sym} 1060 690 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 1060 750 0 0 {name=l68 lab=p1}
-T {MDP: p1 driver, 90 fF} 1080 660 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 720 0 0 {name=MDN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MDP: p1 driver, 90 fF of gates and ~140 fF of stage wiring} 1080 660 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 720 0 0 {name=MDN l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 720 0 1 {name=l69 lab=p1n}
 C {lab_pin.sym} 1320 720 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 1320 690 0 0 {name=l71 lab=p1}
 C {lab_pin.sym} 1320 750 0 0 {name=l72 lab=vss}
 T {MDN: as MDP} 1340 660 0 0 0.15 0.15 {}
 T {p2 once ckbd is high and p1 has fallen} -400 820 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MGP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MGP l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 960 0 1 {name=l73 lab=p1}
 C {lab_pin.sym} 20 960 0 0 {name=l74 lab=vdd}
 C {lab_pin.sym} 20 930 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 20 990 0 0 {name=l76 lab=p1off}
-T {MGP: slow rise: p2 waits 0.2 ns (ff_hot) to 0.45 ns (ss_cold) after p1 falls} 40 900 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 960 0 0 {name=MGN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MGP: p2 waits for p1 to fall; 1.5u against the drawn wiring on p1off} 40 900 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 960 0 0 {name=MGN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 960 0 1 {name=l77 lab=p1}
 C {lab_pin.sym} 280 960 0 0 {name=l78 lab=vss}
 C {lab_pin.sym} 280 930 0 0 {name=l79 lab=p1off}
@@ -172,26 +172,26 @@ C {lab_pin.sym} 1320 960 0 0 {name=l94 lab=vss}
 C {lab_pin.sym} 1320 930 0 0 {name=l95 lab=n1}
 C {lab_pin.sym} 1320 990 0 0 {name=l96 lab=vss}
 T {MN2N: as MN1N} 1340 900 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPP l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPP l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1200 0 1 {name=l97 lab=p2n}
 C {lab_pin.sym} 20 1200 0 0 {name=l98 lab=vdd}
 C {lab_pin.sym} 20 1170 0 0 {name=l99 lab=vdd}
 C {lab_pin.sym} 20 1230 0 0 {name=l100 lab=p2}
-T {MPP: p2 driver, 100 fF} 40 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1200 0 0 {name=MPN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MPP: p2 driver, 100 fF of gates and ~200 fF of stage wiring} 40 1140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1200 0 0 {name=MPN l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 1200 0 1 {name=l101 lab=p2n}
 C {lab_pin.sym} 280 1200 0 0 {name=l102 lab=vss}
 C {lab_pin.sym} 280 1170 0 0 {name=l103 lab=p2}
 C {lab_pin.sym} 280 1230 0 0 {name=l104 lab=vss}
 T {MPN: as MPP} 300 1140 0 0 0.15 0.15 {}
 T {strobe} -400 1300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=MMP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=MMP l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1440 0 1 {name=l105 lab=p2n}
 C {lab_pin.sym} 20 1440 0 0 {name=l106 lab=vdd}
 C {lab_pin.sym} 20 1410 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 20 1470 0 0 {name=l108 lab=stb}
-T {MMP: small: stbb falls ~0.1 ns after p2 rises} 40 1380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1440 0 0 {name=MMN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MMP: stbb falls ~0.2 ns after p2 rises} 40 1380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1440 0 0 {name=MMN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 1440 0 1 {name=l109 lab=p2n}
 C {lab_pin.sym} 280 1440 0 0 {name=l110 lab=vss}
 C {lab_pin.sym} 280 1410 0 0 {name=l111 lab=stb}
@@ -216,10 +216,10 @@ C {lab_pin.sym} 20 1680 0 0 {name=l122 lab=vdd}
 C {lab_pin.sym} 20 1650 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} 20 1710 0 0 {name=l124 lab=ra}
 T {MU1P: on resistance small against RU1} 40 1620 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 260 1680 0 0 {name=RU1 w=0.5u l=42u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 1680 0 0 {name=RU1 w=0.5u l=22u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 1650 0 0 {name=l125 lab=ra}
 C {lab_pin.sym} 260 1710 0 0 {name=l126 lab=pa}
-T {RU1: 11 kohm into CU1: ~1.2 ns a unit at tt; set the preset length here or by the number of units} 300 1620 0 0 0.15 0.15 {}
+T {RU1: 11.4 kohm into CU1 and ~21 fF of drawn wiring: ~1.2 ns a unit at tt; set the preset length here or by the number of units} 300 1620 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1680 0 0 {name=MU1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 1680 0 1 {name=l127 lab=p2n}
 C {lab_pin.sym} 540 1680 0 0 {name=l128 lab=vss}
@@ -248,7 +248,7 @@ C {lab_pin.sym} 20 1920 0 0 {name=l142 lab=vdd}
 C {lab_pin.sym} 20 1890 0 0 {name=l143 lab=vdd}
 C {lab_pin.sym} 20 1950 0 0 {name=l144 lab=rc}
 T {MU2P: second unit, as the first} 40 1860 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 260 1920 0 0 {name=RU2 w=0.5u l=42u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 1920 0 0 {name=RU2 w=0.5u l=22u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 1890 0 0 {name=l145 lab=rc}
 C {lab_pin.sym} 260 1950 0 0 {name=l146 lab=pc}
 T {RU2: as RU1} 300 1860 0 0 0.15 0.15 {}
@@ -275,13 +275,13 @@ C {lab_pin.sym} 1320 1890 0 0 {name=l159 lab=pre}
 C {lab_pin.sym} 1320 1950 0 0 {name=l160 lab=vss}
 T {MV2N: as MV2P} 1340 1860 0 0 0.15 0.15 {}
 T {crossing latch, reset while pre is high} -400 2020 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2160 0 0 {name=MQ1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2160 0 0 {name=MQ1P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 2160 0 1 {name=l161 lab=pre}
 C {lab_pin.sym} 20 2160 0 0 {name=l162 lab=vdd}
 C {lab_pin.sym} 20 2130 0 0 {name=l163 lab=vdd}
 C {lab_pin.sym} 20 2190 0 0 {name=l164 lab=q1}
-T {MQ1P: 2u in series: xd rises ~0.16 ns after zc into 10 fF and the gates} 40 2100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 2160 0 0 {name=MQ2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MQ1P: 4u in series: xd rises soon after zc into the gates and ~70 fF of stage wiring} 40 2100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 2160 0 0 {name=MQ2P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 2160 0 1 {name=l165 lab=qb}
 C {lab_pin.sym} 280 2160 0 0 {name=l166 lab=vdd}
 C {lab_pin.sym} 280 2130 0 0 {name=l167 lab=q1}
@@ -299,25 +299,25 @@ C {lab_pin.sym} 800 2160 0 0 {name=l174 lab=vss}
 C {lab_pin.sym} 800 2130 0 0 {name=l175 lab=xd}
 C {lab_pin.sym} 800 2190 0 0 {name=l176 lab=vss}
 T {MQ2N: as MQ1N} 820 2100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MB1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MB1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 2400 0 1 {name=l177 lab=zc}
 C {lab_pin.sym} 20 2400 0 0 {name=l178 lab=vdd}
 C {lab_pin.sym} 20 2370 0 0 {name=l179 lab=vdd}
 C {lab_pin.sym} 20 2430 0 0 {name=l180 lab=b1}
-T {MB1P: 1u in series: qb drives two gates} 40 2340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 2400 0 0 {name=MB2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MB1P: 2u in series: qb drives two gates and its wiring} 40 2340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 2400 0 0 {name=MB2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 2400 0 1 {name=l181 lab=xd}
 C {lab_pin.sym} 280 2400 0 0 {name=l182 lab=vdd}
 C {lab_pin.sym} 280 2370 0 0 {name=l183 lab=b1}
 C {lab_pin.sym} 280 2430 0 0 {name=l184 lab=qb}
 T {MB2P: as MB1P} 300 2340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2400 0 0 {name=MB1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2400 0 0 {name=MB1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 2400 0 1 {name=l185 lab=zc}
 C {lab_pin.sym} 540 2400 0 0 {name=l186 lab=vss}
 C {lab_pin.sym} 540 2370 0 0 {name=l187 lab=qb}
 C {lab_pin.sym} 540 2430 0 0 {name=l188 lab=vss}
 T {MB1N: qb falls ~0.1 ns after zc rises} 560 2340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 2400 0 0 {name=MB2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 2400 0 0 {name=MB2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 2400 0 1 {name=l189 lab=xd}
 C {lab_pin.sym} 800 2400 0 0 {name=l190 lab=vss}
 C {lab_pin.sym} 800 2370 0 0 {name=l191 lab=qb}
@@ -361,25 +361,25 @@ C {lab_pin.sym} 1320 2610 0 0 {name=l215 lab=ren}
 C {lab_pin.sym} 1320 2670 0 0 {name=l216 lab=vss}
 T {MR3N: the fast stop: ren falls ~60 ps after zc rises} 1340 2580 0 0 0.15 0.15 {}
 T {detector enable: p2 and not xd} -400 2740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2880 0 0 {name=MZE1P l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2880 0 0 {name=MZE1P l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 2880 0 1 {name=l217 lab=p2n}
 C {lab_pin.sym} 20 2880 0 0 {name=l218 lab=vdd}
 C {lab_pin.sym} 20 2850 0 0 {name=l219 lab=vdd}
 C {lab_pin.sym} 20 2910 0 0 {name=l220 lab=e2}
-T {MZE1P: 1.5u in series: zen rises in ~0.2 ns into 15 fF} 40 2820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 2880 0 0 {name=MZE2P l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MZE1P: 3u in series: zen rises into ~70 fF of stage wiring} 40 2820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 2880 0 0 {name=MZE2P l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 2880 0 1 {name=l221 lab=xd}
 C {lab_pin.sym} 280 2880 0 0 {name=l222 lab=vdd}
 C {lab_pin.sym} 280 2850 0 0 {name=l223 lab=e2}
 C {lab_pin.sym} 280 2910 0 0 {name=l224 lab=zen}
 T {MZE2P: as MZE1P} 300 2820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2880 0 0 {name=MZE1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2880 0 0 {name=MZE1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 2880 0 1 {name=l225 lab=p2n}
 C {lab_pin.sym} 540 2880 0 0 {name=l226 lab=vss}
 C {lab_pin.sym} 540 2850 0 0 {name=l227 lab=zen}
 C {lab_pin.sym} 540 2910 0 0 {name=l228 lab=vss}
 T {MZE1N: zen falls ~0.15 ns after xd rises} 560 2820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 2880 0 0 {name=MZE2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 2880 0 0 {name=MZE2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 2880 0 1 {name=l229 lab=xd}
 C {lab_pin.sym} 800 2880 0 0 {name=l230 lab=vss}
 C {lab_pin.sym} 800 2850 0 0 {name=l231 lab=zen}

@@ -92,12 +92,12 @@ C {lab_pin.sym} 20 440 0 0 {name=l50 lab=vss}
 C {lab_pin.sym} 20 410 0 0 {name=l51 lab=snb}
 C {lab_pin.sym} 20 470 0 0 {name=l52 lab=vss}
 T {MNB2: triode device under MNB1, sets xn about 0.15 V} 40 380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 440 0 0 {name=MPO l=0.2u w=46.2u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 440 0 0 {name=MPO l=0.2u w=59.4u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 440 0 1 {name=l53 lab=ibias}
 C {lab_pin.sym} 280 440 0 0 {name=l54 lab=vdd}
 C {lab_pin.sym} 280 410 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 280 470 0 0 {name=l56 lab=xp}
-T {MPO: main P source, 7 fingers of MPR: 140 uA, fast enough to cross 2 ns before the phase ends at ss_cold (6 fingers left 1.24 ns)} 300 380 0 0 0.15 0.15 {}
+T {MPO: main P source, 9 fingers of MPR: 180 uA; the drawn wiring of the next stage's bottom plates slows the ramp by about a quarter (7 fingers were enough before)} 300 380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 440 0 0 {name=MPS l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 440 0 1 {name=l57 lab=zc}
 C {lab_pin.sym} 540 440 0 0 {name=l58 lab=vdd}
@@ -116,12 +116,12 @@ C {lab_pin.sym} 1060 440 0 0 {name=l66 lab=vdd}
 C {lab_pin.sym} 1060 410 0 0 {name=l67 lab=wp}
 C {lab_pin.sym} 1060 470 0 0 {name=l68 lab=outp}
 T {MPC: P cascode: about 0.1 V saturation voltage, outp reaches 0.85 V at tt with the current within 2 %} 1080 380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 440 0 0 {name=MNO l=0.4u w=26.8u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 440 0 0 {name=MNO l=0.4u w=34.47u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 440 0 1 {name=l69 lab=vbn}
 C {lab_pin.sym} 1320 440 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 1320 410 0 0 {name=l71 lab=xn}
 C {lab_pin.sym} 1320 470 0 0 {name=l72 lab=vss}
-T {MNO: main N sink, 6.7:1 to MNR: trimmed from 7:1 so In matches Ip at tt} 1340 380 0 0 0.15 0.15 {}
+T {MNO: main N sink, 8.6:1 to MNR (9 units of 3.83u): trimmed from 9:1 so In matches Ip at tt} 1340 380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MNS l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 660 0 1 {name=l73 lab=zcb}
 C {lab_pin.sym} 20 660 0 0 {name=l74 lab=vss}

@@ -113,7 +113,3 @@ C {lab_pin.sym} 1060 440 0 0 {name=l64 lab=vss}
 C {lab_pin.sym} 1060 410 0 0 {name=l65 lab=zc}
 C {lab_pin.sym} 1060 470 0 0 {name=l66 lab=vss}
 T {MI2N: output buffer pull-down} 1080 380 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 440 0 0 {name=CPO model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 410 0 0 {name=l67 lab=po}
-C {lab_pin.sym} 1300 470 0 0 {name=l68 lab=vss}
-T {CPO: 20 fF on po: cuts the detector's noise bandwidth (about 1.7 to 1.2 GHz at ff_hot) for the noise row, at 0.1 ns more delay} 1340 380 0 0 0.15 0.15 {}

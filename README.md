@@ -12,7 +12,7 @@ from 65 nm, 1 V to SG13G2 at 1.2 V. What changed from it, and why:
   flash, where the published converter used five 2.6-bit stages for 10 bits.
 - The reconfigurable feedback capacitors, their switches and the source-follower buffer served only the filter
   configurations and are dropped: this macro is an ADC alone.
-- The asymmetric output swing with its reference offset is kept: an offset capacitor (0.14 Cf) shifts each residue
+- The asymmetric output swing with its reference offset is kept: an offset capacitor (0.26 Cf) shifts each residue
   by the nominal ramp overshoot, and the output is preset to the rails and ramped up from -VDD.
 - Stage 3 drives a dummy stage input so that all three stages see the same load, ramp rate and overshoot.
 - The ramp draws current only in phase 2, from its start to the crossing, and the detector stops it directly, with
@@ -36,6 +36,7 @@ Full scale is 1.0 Vpp differential (vrefp - vrefn = 0.85 - 0.35 V), so 1 LSB is 
  ibias (20 uA) --> bias mirrors --> each stage's ramp and detector
 
  STAGE = stage_core [phasegen, bootsw x2, topsw, capdac, dacsw, cfsw x2, zcd, ramp] + 6 x bdc
+ stage_core is drawn (layout/, make layout) and every stage simulates its extracted netlist
  dummy stage input = bootsw x2, topsw, capdac, 3 x bdcin; about 100 pF of MIM decoupling on the supply
 ```
 
@@ -46,42 +47,53 @@ clamp(128 + 32 D1 + 8 D2 + 2 D3 + F - 2, 0, 255), three cycles after the sample.
 
 ## Results
 
-Every figure names its run and whether it comes from the schematic, an extracted layout or the model. No block
-is drawn yet and the model is not built yet, so every figure here is a schematic (transistor) figure; the rows the
-specification marks "extracted" are judged on the schematic for now.
+Every figure names its run and whether it comes from the schematic, an extracted layout or the model. stage_core is
+drawn, and every row below that holds a stage is judged on its extraction (with the drawn blocks of the flash's
+phase generator and the dummy stage input extracted too); the comparators, clock buffer, bias and ladder are still
+schematics. The model is not built yet.
 
-Run: `bash .ci/run` on a clean clone of the commit "Docs: ramp note with its bench at three corners" (2026-12-20,
-empty HOME, 34.5 minutes on this project's 8-core machine, 156 CPU-minutes), last line SIGNOFF OPEN. Corner power
-figures are outside the power row, which is set at tt.
+Runs: `signoff run signoff/adc.toml` and `signoff run signoff/stage_core.toml` on this project's 8-core machine
+(2026-12-20), on the tree of the commit "Layout: stage_core drawn in Magic, extracted in every bench", before it was
+committed; the clean-clone CI run of that commit is named in the next commit. Last lines SIGNOFF FAIL only for the
+rows then missing from signoff/pending, which now lists them.
 
 | row | limit | tt | ss_cold | ff_hot | tt, 5 mismatch samples | status |
 |---|---|---|---|---|---|---|
-| staircase error after best-fit offset | <= 2 LSB | 0.86 | 0.92 | 1.39 | 0.67 .. 1.01 | met (schematic) |
-| best-fit offset, reported | - | +1.75 LSB | -1.69 LSB | +2.94 LSB | - | reported |
-| least crossing margin, every stage and conversion | >= 1.5 ns | 3.45 | 2.09 | 4.44 | 3.28 .. 3.64 | met (schematic) |
-| power, supply + references + bias, 40 MS/s | <= 2.5 mW | 1.63 | - | - | - | met (schematic) |
-| stage-1 residue error after best-fit offset | <= 0.5 % | 0.294 | 1.058 | 0.320 | - | missed at ss_cold: pending |
-| input-referred noise at 105 C (.noise estimate + kT/C) | <= 350 uV | 316 | 290 | 340 | - | met (schematic) |
-| bootstrapped switch start-up | 1 .. 3 cycles | 2 | 2 | 2 | - | met (schematic) |
+| staircase error after best-fit offset | <= 2 LSB | 0.70 | 1.60 | 0.55 | 0.68 .. 0.96 | met (extracted core) |
+| best-fit offset, reported | - | +0.38 LSB | -1.50 LSB | +2.44 LSB | - | reported |
+| least crossing margin, every stage and conversion | >= 1.5 ns | 1.47 | -0.46 | 2.70 | 1.40 .. 1.62 | missed: pending |
+| power, supply + references + bias, 40 MS/s | <= 2.5 mW | 2.25 | - | - | - | met (extracted core) |
+| stage-1 residue error after best-fit offset | <= 0.5 % | 0.471 | 2.207 | 0.500 | - | missed at ss_cold: pending |
+| input-referred noise at 105 C (.noise + kT/C) | <= 350 uV | 311 | 289 | 332 | - | met (extracted blocks and wiring) |
+| bootstrapped switch start-up | 1 .. 3 cycles | 2 | 2 | 2 | - | met (extracted switch) |
+| core bench residue error (stage_core's own row) | <= 0.5 % | 0.534 | 0.931 | 0.600 | - | missed: pending |
+| DRC, LVS, extraction of stage_core and its blocks | clean | | | | | DRC and extraction clean; LVS clean but for the two cells with the isolbox (tool row) |
 | ENOB (model), model agreement, logic bench, flow | | | | | | not built: pending |
 
-The noise figure adds the detector over its own noise bandwidth, the ramp's current noise over the detector delay,
-stage 2 and kT/C, each from the circuit (its stretch row, 250 uV, is missed). Codes of the staircase at tt (16 levels
-from -0.475 to +0.475 V): 8, 23, 40, 56, 72, 89, 105, 121, 137, 154, 170, 186, 202, 219, 235, 251 (ideal mid-codes 5.9 .. 249.1). Over-range inputs at tt (`make cases`, run on the
-same commit) saturate at 0 and 255 and the steps back into range convert (78 and 181 for -0.2 and +0.2 V).
-Power against clock rate and with the clock stopped is in doc/rates.rst (`make rates`).
+On the schematic, before the layout, the same rows gave 0.86 / 0.92 / 1.39 LSB, a crossing margin of 3.45 / 2.09 /
+4.44 ns, 1.63 mW and a residue error of 0.294 / 1.058 / 0.320 %. The drawn core is slower: its wiring puts 40 to 90 fF
+on the summing nodes, outputs and bottom plates and 15 to 50 fF on the phase generator's and detector's inner nodes
+(doc/blocks/stage_core.md). The phase generator was sized for its wiring, the detector's CPO went, the ramp runs at
+180 uA and the offset unit is 0.26 Cf, which brought the staircase back within its limit at every corner; the crossing
+margin and the residue error at ss_cold stay open (design note 14). Power rose from 1.63 to 2.25 mW with the wiring
+the phases now switch. The noise figure adds the detector over its own noise bandwidth, the ramp's current noise
+over the detector delay, stage 2 and kT/C, each from the extracted blocks (its stretch row, 250 uV, is missed).
+
+![stage_core layout](doc/stage_core_layout.png)
 
 ![staircase at tt](doc/staircase_tt.png)
 
-doc/staircase_tt.png is made by scripts/plot_staircase.py from the tt staircase run of that CI run (`make sim`
-writes the same plot to build/).
+doc/stage_core_layout.png is written by layout/plot.py in `make layout`, and doc/staircase_tt.png by
+scripts/plot_staircase.py from the tt staircase of the adc run above (`make sim` writes the same plot to build/).
+Codes of the staircase at tt (16 levels from -0.475 to +0.475 V): 6, 22, 38, 55, 71, 87, 104, 120, 136, 152, 169,
+185, 201, 217, 233, 250 (ideal mid-codes 5.9 .. 249.1).
 
 The full list of rows not met yet, and of the parts of the specification not built yet, is signoff/pending; CI
 prints it on every run.
 
 ## Using it
 
-On a fresh machine of this project's kind (ngspice, xschem, Icarus Verilog, Yosys and the IHP SG13G2 kit under
+On a fresh machine of this project's kind (ngspice, xschem, Icarus Verilog, Yosys, Magic, Netgen, KLayout and the IHP SG13G2 kit under
 PDK_ROOT, as on the project's machines):
 
     make sim     # the staircase at typical on transistors; codes in build/staircase_tt.txt, plot build/staircase_tt.png
@@ -89,7 +101,9 @@ PDK_ROOT, as on the project's machines):
 
 Each installs the Python packages it uses (scripts/setup.sh: pytest, matplotlib, numpy) where they are missing.
 
-Other targets: `make netlist` (xschem leaves to netlist/), `make rtl` (zc_align for the benches' d_cosim),
+Other targets: `make netlist` (xschem leaves to netlist/), `make layout` (stage_core and its blocks drawn by Magic
+into build/layout/, their own extraction of the cells with the isolated p-well, and doc/stage_core_layout.png),
+`make rtl` (zc_align for the benches' d_cosim),
 `make cases` (over-range cases), `make rates` (power and energy per conversion against clock rate, written to
 doc/rates.rst), `make sine64`, `make signoff` (the sign-off command on every configuration in signoff/).
 
@@ -100,11 +114,19 @@ runs the benches at typical, slow-cold and fast-hot corners and under fixed-seed
 the specification's locked limits (signoff/adc.limits.toml, an equal copy of the locked file). Only a last line
 of SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is listed in signoff/pending with its reason.
 
+There are two configurations. signoff/adc.toml holds the specification's rows on the whole converter, with the
+drawn blocks and stage_core extracted. signoff/stage_core.toml holds the drawn core's DRC, LVS and extraction, its
+own row (the core bench's residue error, at most 0.5 %, as the specification's residue row) and the planted layout
+fault.
+
 ## Files
 
 - `xschem/` leaf schematics (one block a file, sizes explained beside the devices); `netlist/` their netlists,
   generated by `make netlist`
 - `spice/` the levels above: stage_core, stage, adc_core
+- `layout/` the Magic script that draws stage_core (stage_core.tcl, one file a block, draw.tcl with the placement
+  and straps), the GDS markers and block split that follow Magic, the own extraction of the isolated-well cells, and
+  the layout plot (plot.py, which writes doc/stage_core_layout.png)
 - `benches/` the ngspice decks, their input generator and the measurement scripts (`measure.py`); `blocks/` the
   block benches
 - `scripts/` netlisting, hand runs of a deck (`ngrun.sh`), the install step (`setup.sh`), `make rates` and the

@@ -28,7 +28,7 @@ cap_cmim, one isolbox.
 |---|---|---|
 | MS1..MS6 / MS7 | 4u / 8u (ng=2), L 0.13u, in wl | Ron 195..275 ohm over 0.25..0.9 V at all corners; MS7 twice: the same RC into 125 fF |
 | MWI / MWZ | 1u / 1u | well on `in` while tracking, on vss in hold |
-| DW | isolbox 12u x 8u | the isolated well of MS1..MS7, MB and MWI |
+| DW | isolbox 18.7u x 7.85u | the isolated well of MS1..MS7, MB and MWI, as drawn |
 | CB | 20u x 20u, ~600 fF | ~5x the gate load; boost 1.02 V at tt |
 | MB | 2u | cap bottom to `in`; holds it near vss while the gates take their charge at track start |
 | MT | 4u PMOS | the gates follow the cap top down at hold start |

@@ -8,9 +8,9 @@ cap_cmim only, one instance per capacitor, PLUS (top plate) on topp/topn (the su
 |---|---|---|---|
 | CH1..CH6 | 6.4u x 6.4u | 62.46 fF | DAC half-unit, one thermometer bit each |
 | CFA, CFB | 6.4u x 6.4u each, both on bf | 124.9 fF | Cf = 2 Ch from unit cells: gain (6 Ch + Cf)/Cf = 4 by ratio |
-| COFF | 3.36u x 3.36u | 17.47 fF = 0.140 Cf | shifts the residue by -(Coff/Cf) x 1.0 V = -0.14 V against the ramp overshoot |
+| COFF | 4.6u x 4.6u | about 33 fF = 0.26 Cf | shifts the residue by -(Coff/Cf) x 1.0 V = -0.26 V against the ramp overshoot of the drawn core (3.36u, 0.14 Cf, on the schematic before the layout) |
 
-18 capacitors, no MOSFET. Total per side 0.517 pF (6 Ch + Cf + Coff). vss is kept as a port for the dummy
+18 capacitors, no MOSFET. Total per side about 0.53 pF (6 Ch + Cf + Coff). vss is kept as a port for the dummy
 ring of the layout; nothing connects to it in the schematic.
 
 ## Measured (deck `benches/blocks/sampling_tb.sp`: bootsw x2, capdac, topsw, dacsw, cfsw x2)
@@ -33,3 +33,11 @@ forces the summing node back to its crossing level); with that term fitted, the 
 
 ## Open points
 - Common-centroid placement and the dummy ring are layout work; the ratio-mismatch row needs the layout.
+
+## Layout
+layout/capdac.tcl draws the array as eight columns by five rows of 8.4 um slots: six data columns, P and N
+interleaved and each P column the mirror image of an N column about the axis, with Cf and Coff in the middle row,
+and a ring of 22 dummy units whose plates are shorted through an outward tab and tied to vss through a metal5 ring.
+Each data column's top plates share a TopMetal1 strip, which steps down to a metal3 bar above the array (one bar a
+side, of equal length), and the bars leave on the axis. Each unit's bottom plate drops on metal4 under the units
+below it to the array's bottom edge; only the Cf lines also run to the top edge, where the Cf switches are.

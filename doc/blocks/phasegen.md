@@ -60,27 +60,50 @@ threshold makes it trip earlier on the ramp, and at ff_hot later. This brings th
 | devices | size | why |
 |---|---|---|
 | MXP | 3u | ckbd rises ~50 ps after ck falls. The clock-edge sampling path is MXP and ME1N |
-| RX, CX | 0.5u x 18u (9.4 kohm), 3.6u square (19 fF) | p2 ends 0.54 ns after ck rises at ff_hot, at least 0.35 ns |
-| RZ, CZ | 0.5u x 26u (13.5 kohm), 5u square (37 fF) | Dz 0.8 ns at tt and 1.2 ns at ss_cold, after the previous ramp has stopped |
-| ME1N, ME2N / ME1P, ME2P | 3u / 1.5u in series | p1e falls in 87 ps (10-90 %, tt) into 40 fF; the weak pull-up orders p1e after p2 |
+| RX, CX | 0.5u x 7u (3.6 kohm), 3.6u square (19 fF), with about 28 fF of drawn wiring | p2 ends after ck rises, at least 0.35 ns at ff_hot |
+| RZ, CZ | 0.5u x 4u (2.1 kohm), 3.6u square (19 fF), with about 27 fF of drawn wiring | Dz after the previous ramp has stopped |
+| ME1N, ME2N / ME1P, ME2P | 4u / 1.5u in series | p1e falls fast into its gates and about 70 fF of stage wiring; the weak pull-up orders p1e after p2 |
 | MN1P | 2u | the p2 NAND trips high on the slow ckbd edge |
-| MBP/MBN, MDP/MDN, MPP/MPN | 6u / 4u | 90 to 100 fF loads, 110 to 150 ps edges at tt |
+| MBP/MBN, MDP/MDN, MPP/MPN | 6u / 4u, 10u / 6u, 12u / 8u | 90 to 100 fF of gates, and about 140 fF (p1) and 200 fF (p2) of stage wiring |
 | MAP/MAN | 1.5u / 1u | p1 follows p1e by 0.14 ns; p1b, driven from p1e beside it, leads p1 by 57 ps |
-| MGP/MGN | 0.3u / 0.3u | slow rise of p1off: p2 starts 0.2 ns (ff_hot) after p1 falls |
-| MMP/MMN, MSP/MSN | 0.5u / 0.5u, 4u / 3u | stbb 0.12 ns after p2 (tt), 70 fF |
+| MGP/MGN | 1.5u / 0.8u | p2 starts after p1 falls, against the drawn wiring on p1off |
+| MMP/MMN, MSP/MSN | 1.5u / 1u, 4u / 3u | stbb about 0.2 ns after p2 (tt), 70 fF |
 | MU1P, MU2P | 4u | on resistance small against RU1 and RU2 |
-| RU1, RU2 | 0.5u x 42u (11 kohm) | with CU1, CU2 (5u square, 37 fF), about 1.17 ns a unit at tt |
+| RU1, RU2 | 0.5u x 22u (11.4 kohm) | with CU1, CU2 (5u square, 37 fF) and about 21 fF of drawn wiring, about 1.1 ns a unit at tt |
 | MV1P/MV1N, MV2P/MV2N | 3u / 0.5u, 6u / 1.5u | trip high on the rising RC node, for the corner tracking above |
 | MR3N | 1u | ren falls 63 ps after zc rises (tt) |
-| MQ1P, MQ2P | 2u in series | xd rises ~0.16 ns after zc into 10 fF and its gates |
+| MQ1P, MQ2P | 4u in series | xd rises soon after zc into its gates and about 70 fF of stage wiring |
 
-The preset length is set by the number of units or by the length of RU1 and RU2. Lengthening both by 1 um adds
-49 ps at tt. In the chain deck (build/hA/prech, p2n driven from a source), two units take 2.41 ns from p2n at tt
+MB1P/MB2P and MB1N/MB2N (2u / 1u), MZ2P/MZ2N (2u / 1u) and MZE1P/MZE2P, MZE1N/MZE2N (3u / 1u) were widened with the
+rest for the drawn wiring.
+
+The preset length is set by the number of units or by the length of RU1 and RU2. In the chain deck (build/hA/prech,
+p2n driven from a source), two units take 2.41 ns from p2n at tt
 and one unit 1.25 ns (1.32 times at ss_cold, 0.85 times at ff_hot, case one42), so each unit is about 1.17 ns.
 In the cell, pre_len is about 0.09 ns shorter than the chain delay, because p2n falls before p2 rises.
 
-## Measured
-Runs: `benches/blocks/phasegen_tb.sp` as committed (tt, build/hA/phasegen_tt) and copies with the corner lines
+## Drawn
+The drawn cell (layout/phasegen.tcl) puts 15 to 40 fF of wiring on each internal node, most of it coupling between
+neighbouring tracks, where the schematic had assumed about 10 fF. The first drawn core missed its crossing deadline
+(design note 14), and its block bench on the extracted cell gave a preset of 3.88 ns, Dz 2.12 ns and a p1 to p2 gap
+of 0.77 ns at tt. The cell was then sized for its own wiring: the RC resistors shortened, CZ halved and the drivers
+above widened. The bench on the extracted cell of the final drawing (`signoff extract signoff/stage_core.toml
+phasegen`, the bench's phasegen include pointed at build/extracted/phasegen.spice; ss_cold as a copy with the corner
+lines changed; ns):
+
+| figure | tt | ss_cold |
+|---|---|---|
+| dz | 0.784 | 1.333 |
+| gap_p1_p2 | 0.336 | 0.543 |
+| stbb_after_p2 | 0.197 | 0.316 |
+| pre_len | 2.143 | 3.055 |
+| phase2_ext | 0.835 | 1.322 |
+| next_sample_lead | 0.621 | 0.969 |
+
+## Measured on the schematic, before the drawn cut
+These figures are from the sizes before the layout (RX 18 um, RZ 26 um, CZ 37 fF, RU 42 um, the narrower drivers),
+on the schematic. Runs: `benches/blocks/phasegen_tb.sp` as committed (tt, build/hA/phasegen_tt) and copies with the
+corner lines
 changed (build/hA/phasegen_ss_cold, build/hA/phasegen_ff_hot). Schematic netlist, gear, reltol 1e-4, KLU, 10 ps
 step. Every measurement succeeded at each corner (failed_measures = 0). `signoff sim signoff/adc.toml phasegen
 --corner tt` gives the same edges (build/signoff/adc.sim.phasegen). Figures are in ns unless marked.

@@ -5,7 +5,8 @@ capacitors, no loop. Bench: benches/blocks/ramp_tb.sp, which runs the whole stag
 
 ## How it works
 Each output has one current source: a PMOS main device MPO with a plain cascode MPC on outp, an NMOS main device MNO
-with a plain cascode MNC on outn, 140 uA each. Two series switches sit between the main device and its cascode:
+with a plain cascode MNC on outn, 180 uA each in the drawn cut (140 uA on the schematic before it). Two series
+switches sit between the main device and its cascode:
 
 | signal | switch (P / N side) | role |
 |---|---|---|
@@ -35,13 +36,13 @@ The reasons are also beside each device in the schematic.
 | device | size | why |
 |---|---|---|
 | MPR, MPX, MPY | 6.6u/0.2u | 20 uA each; L 0.2u keeps the P gate line near 0.4 ns |
-| MPO | 46.2u/0.2u, 7 fingers | 7:1, 140 uA; 6:1 left 1.24 ns of crossing margin at ss_cold (failure 8) |
+| MPO | 59.4u/0.2u, 9 fingers | 9:1, 180 uA for the drawn core: the next stage's bottom-plate wiring slows the ramp by about a quarter (7:1, 140 uA, on the schematic; 6:1 left 1.24 ns of crossing margin at ss_cold, failure 8) |
 | MPC, MPRC, MPXC, MPB1 | 40u/0.13u, and 6.6u/0.13u at 1/6 the current | about 0.1 V saturation voltage at the top of the span |
-| MNR, MNX / MNO | 4u/0.4u / 26.8u/0.4u, 7 fingers | L 0.4u for output resistance; 6.7:1 so In matches Ip at tt |
+| MNR, MNX / MNO | 4u/0.4u / 34.47u/0.4u, 9 fingers | L 0.4u for output resistance; 8.6:1 so In matches Ip at tt |
 | MNC, MNRC, MNB1 | 24u/0.25u, 4u/0.25u | plain cascode, L 0.25u |
 | MPB2 / MNB2 | 1.8u/0.3u / 0.7u/0.3u | triode devices that set the main devices' drain voltages |
 | MNXS | 0.15u/4u, gate on vdd | about 1 uA start-up leak, see failure 5 |
-| MPS, MPE / MNS, MNE | 20u / 10u, L 0.13u | about 10 mV drop at 140 uA |
+| MPS, MPE / MNS, MNE | 20u / 10u, L 0.13u | about 10 mV drop at 140 uA, 13 mV at 180 uA |
 | MPRE / MPREP | 8u / 20u | presets, as before |
 
 ## Measured
@@ -66,7 +67,8 @@ period), once after the clock has been held for 500 ns, and once more at 40 MS/s
 | the conversion after that, against 40 MS/s, % | +0.029 | +0.94 | +0.005 |
 
 At 120 uA (6:1) the same bench gave 3.0 / 13.3 / 4.6 mV of overshoot spread (runs build/int/ramp_tt2, ramp_ss,
-ramp_ff); the ramp now runs at 140 uA for the crossing margin at ss_cold (failure 8).
+ramp_ff); the ramp then ran at 140 uA for the crossing margin at ss_cold (failure 8), and runs at 180 uA on the
+drawn core (design note 14). The bench figures in this note are from the 140 uA schematic cell.
 
 The decision between a single ramp and the coarse/fine transfer was first made on a prototype bench (the stage on
 its next stage's array with plain capacitors for the comparator inputs, sampled 1 ns after the crossing): 2.6 mV of
@@ -119,3 +121,17 @@ power). This fourth cut is the first with current only while ramping and no loop
    working tree, row crossing_margin at least 1.5 ns): the ramp's load grew with the wider comparator input gates and
    the preset lasts 3.15 ns there. Fix: 140 uA (7:1), 2.09 ns at ss_cold (run build/int/st7_ss), at the price of a
    larger overshoot and its spread (the table above is from the 140 uA cell).
+
+## Layout
+layout/ramp.tcl draws four rows: the vbn mirror, the other N devices, the other P devices and the ibias mirror.
+Both mirrors are unit pieces of one finger with dummies tied to the rail (LVS drops them). The N row is
+D O O O R O O O X O O O D and the P row is D O O O Y O R O X O D O O O D, where O is MNO or MPO, R is MNR or MPR, X
+is MNX or MPX and Y is MPY. In the N row the output units' centroid is at the row's centre, with R and X either side
+of it; in the P row it lies 0.1 unit off the centre, because Y has no partner.
+MNO's units are 3.83u each (34.47u in nine units). The block
+is about 46 x 85 um. Extracted wiring capacitance (`signoff extract signoff/stage_core.toml ramp` on the final
+drawing) is 33.4 fF on outp and 28.3 fF on outn, and 25.7 / 30.6 / 25.1 fF on the bias nodes vbn, vbpc and vbnc.
+
+MNXS (0.15u / 4u) came out of the kit's generator with an S/D metal1 under the minimum area and a gate pad 0.15 um
+from it (M1.d, M1.b). lay::devdef draws it with a half-length gate pad and more metal1 on its S/D contacts (design
+note 11).

@@ -1,7 +1,7 @@
 # zcd: zero-crossing detector
 
 `.subckt zcd vdd vss vxp vxn en ibias zc zcb`. Schematic `xschem/zcd.sch`, netlist `netlist/zcd.spice`,
-bench `benches/blocks/zcd_tb.sp`. 17 MOSFETs, two cmim capacitors.
+bench `benches/blocks/zcd_tb.sp`. 17 MOSFETs, one cmim capacitor.
 
 ## What it does
 A PMOS input pair (M1 on vxp, M2 on vxn, bulks on their common source) with an NMOS current-mirror load (MN1
@@ -24,16 +24,16 @@ must hold the crossing).
 | MN1, MN2 | 4u/0.26u, 2 fingers | small to keep the mirror pole and po capacitance low |
 | MP3 / MN3 | 10u/0.26u / 3.2u/0.26u | second stage at ~90 uA, s2 at the inverter trip when po balances |
 | MI2P/MI2N | 4u / 2u | drives the ramp's 20u P stop switch (about 35 fF) and the crossing latch |
-| CPO | 3.6u x 3.6u cmim, 20 fF on po | narrows the noise bandwidth for the noise row (see below) |
 
 ## The ramp's stop path
 The ramp stops straight from the detector: zcb (the threshold stage's output, s2 in the first cut) opens the ramp's
 N-side stop switch and zc, one inverter later, the P-side one. The crossing latch in the phase generator still sets
 on zc and takes the detector and the ramp's enable switches off a few gate delays later. MI2 was widened to drive
-the P stop switch. CPO on the first-stage output cuts the detector's noise bandwidth: the noise bench (105 C, runs
-with the lean comparators) gives 1221 / 1003 / 673 MHz at ff_hot / tt / ss_cold, and the delay from the summing-node
-crossing grows by about 0.1 ns (0.49 ns at tt in the ramp bench). The figures below are from the first cut, without
-CPO and with zc loaded by kit gates.
+the P stop switch. A 20 fF capacitor (CPO) on the first-stage output once narrowed the noise bandwidth for the noise
+row. The drawn block puts about 37 fF of wiring on po itself, so CPO went: it had slowed the extracted detector to
+over 1 ns at tt in the whole converter. The noise bench on the extracted blocks then gives a noise bandwidth of
+875 / 724 / 475 MHz at ff_hot / tt / ss_cold (105 C). The figures below are from the first cut on the schematic,
+without CPO and with zc loaded by kit gates.
 
 ## Bench
 Each summing node has 0.43 pF to vcm (0.35 V through 20 ohm) and 125 fF to a 100 ohm ramp source that plays the
@@ -93,3 +93,28 @@ offset per mV of CM. Mismatch offset was not simulated.
   1.08 V runs out of headroom above ~0.4 V CM.
 - zc returns low when en falls after the crossing; the crossing latch in phasegen must hold it.
 - Not run: mismatch, the over-range case with en rising late, reltol 1e-3 at ss_cold and ff_hot.
+
+## Layout
+layout/zcd.tcl draws the block in three rows from the bottom: the N mirror, second stage and enable inverter (vss),
+the tail, its switch and the bias (vdd well), and the input pair in its own well tied to cs. The pair is sixteen
+two-finger pieces in the order ABBA ABBA ABBA ABBA (A is XM1 on vxp, B is XM2 on vxn), which LVS merges back into
+one device a side. XCB sits below the rows and out past their left edge, so far that the block's bounding box is
+centred on the pair (62.9 x 61.7 um).
+
+Extracted wiring capacitance (Magic, capacitance only, `signoff extract signoff/stage_core.toml zcd` on the final
+drawing, 1 um track pitch):
+
+| Net | Total |
+|---|---|
+| vxp / vxn | 9.8 / 9.0 fF |
+| po | 36.7 fF |
+| dm | 32.8 fF |
+| cs | 49.7 fF |
+| zc / zcb | 14.2 / 24.9 fF |
+
+The 0.8 fF difference between vxp and vxn comes from the shared gate channel. The vxp track lies above the vxn
+track, so each vxp gate stub crosses it, and the vxn and vxp spines sit at the right edge, off the block's axis.
+
+Failures met in the layout: the kit generator's rule breaks (M1.b on the gate pads of multi-finger devices, M2.b
+on the 0.5u devices' gate vias), mended for every block in lay::devdef (design note 11), and a via1 drawn 0.19 um
+square that vanished from the GDS, because Magic needs the 0.2 um contact area (it is drawn 0.2 um).
