@@ -75,5 +75,6 @@ the extracted blocks of the flash's phase generator and the dummy stage input. O
 signoff/adc.toml`` took 33 minutes of wall time and 175 CPU-minutes (a staircase about 17 CPU-minutes, a residue run
 about 12), and ``signoff run signoff/stage_core.toml`` 8 minutes and 18 CPU-minutes (DRC, LVS and extraction of nine
 cells in under a minute, the core bench about 6 CPU-minutes a corner, the planted layout fault 20 s). Together about
-193 CPU-minutes, inside the 200 that CI's two hours on two cores allow, with little to spare: the staircase is
-still the long pole, and the extraction did not make it slower than the schematic run.
+193 CPU-minutes. The clean-clone CI run of that commit (``bash .ci/run``, the README's results table) took 2,067 s of
+wall time and 187 CPU-minutes in all, inside the 200 that CI's two hours on two cores allow, with little to spare: the
+staircase is still the long pole, and the extraction did not make it slower than the schematic run.

@@ -192,12 +192,16 @@ generator sized for its drawn wiring (the RC delays' resistors shortened, CZ hal
 zen, zd and stb widened; its block note has the figures); the core's spines on the side nearer their pins; the
 detector's CPO removed, since the drawn po already carries more than CPO added; and the ramp at 180 uA (nine units)
 instead of 140 uA, because the next stage's bottom plates now carry 40 to 60 fF of wiring each, a quarter more load
-on the ramp. The core bench then met at tt (0.22 % with the second step) and at ff_hot, and the whole converter
-still missed its crossing deadline.
+on the ramp. The faster ramp into the slower detector overshot by about 0.27 V, which put the staircase's codes 10
+LSB high and its top code into saturation, so the offset unit went from 0.14 to 0.26 Cf. In the CI run of the
+README's results table the staircase then met at every corner (0.70 / 1.60 / 0.55 LSB) and the crossing margin
+was 1.47 / -0.46 / 2.70 ns.
 
-Status: open. At ss_cold the drawn core still crosses about 5 ns later than its schematic (core bench, level 1):
-p2 starts 0.8 ns later, the preset is 1.3 ns longer than the pre-compensated schematic's, the ramp to the crossing
-takes 1.3 ns longer, the detector 0.7 ns and the crossing latch 0.3 ns longer, and Dz is 1 ns longer. The cure is a
+Status: open. Before the last two steps, at ss_cold, the drawn core crossed about 5 ns later than the same
+schematic (hand decks of the core bench, level 1): p2 started 0.8 ns later, the preset was 1.3 ns longer than the
+pre-compensated schematic's, the ramp to the crossing took 1.3 ns longer, the detector 0.7 ns and the crossing
+latch 0.3 ns longer, and Dz was 1 ns longer. The faster ramp also raised the residue error (core bench 0.53 / 0.93
+/ 0.60 %). The cure is a
 more compact drawing: the detector's first-stage nodes (po, dm and cs carry 33 to 50 fF each), the bottom-plate
 lines and the phase generator's nodes. The misses are in signoff/pending.
 

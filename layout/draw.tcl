@@ -3,7 +3,6 @@
 # and its gate channel above (one metal3 track a net), joined by metal4 spines at the block's right edge.
 
 namespace eval lay {
-    variable g 0.005
     variable pitch 1.0
     variable defs [dict create]
     variable B
@@ -17,9 +16,10 @@ proc lay::rect {layer x1 y1 x2 y2} {
 }
 
 # device def from the kit's generator, and its terminals read from the def itself
-# The generator breaks three rules that we mend here: neighbouring gate pads of several fingers sit 0.08 um apart
-# (M1.b), so the gates are joined; on fingers under 0.58 um the gate via lands too close to the S/D metal2 (M2.b), so
-# it is drawn 0.15 um higher, and 0.21 um clear of the S/D metal2, in a wrapper cell; a finger of 0.3 um or less leaves its S/D metal1 under the minimum area.
+# The generator breaks three rules that we mend here. Neighbouring gate pads of several fingers sit 0.08 um apart
+# (M1.b), so the gates are joined. On fingers under 0.58 um the gate via lands too close to the S/D metal2 (M2.b), so
+# a wrapper cell draws it 0.15 um higher and 0.21 um clear of the S/D metal2. A finger of 0.3 um or less leaves its
+# S/D metal1 under the minimum area (M1.d), so it gets more metal1 and a shorter gate pad.
 proc lay::devdef {type w l nf} {
     set key "$type $w $l $nf"
     if {[dict exists $::lay::defs $key]} { return [dict get $::lay::defs $key] }
@@ -330,9 +330,9 @@ proc lay::writegds {cell dir} {
     gds write [file join $dir $cell.gds]
 }
 
-# ---- stage level: rows of blocks, a channel between rows, spines at the right ----
+# ---- stage level: rows of blocks, a channel between rows, spines at the sides ----
 
-# pins of a saved block: {net x y} on metal4 labels, and its bounding box
+# pins of a saved block: {net x y} of its metal4 port labels, and its bounding box
 proc lay::pins {cell} {
     set f [file join $::lay::tmp $cell.mag]
     set fh [open $f]

@@ -23,6 +23,7 @@ foreach b $blocks {
     lay::keep $b
     lappend drawn $b
 }
+
 # stage_core: the array between the switches below and the detector, ramp and phases above, turned over so
 # that every block's pins face the array
 proc draw_stage_core {} {

@@ -52,10 +52,9 @@ drawn, and every row below that holds a stage is judged on its extraction (with 
 phase generator and the dummy stage input extracted too); the comparators, clock buffer, bias and ladder are still
 schematics. The model is not built yet.
 
-Runs: `signoff run signoff/adc.toml` and `signoff run signoff/stage_core.toml` on this project's 8-core machine
-(2026-12-20), on the tree of the commit "Layout: stage_core drawn in Magic, extracted in every bench", before it was
-committed; the clean-clone CI run of that commit is named in the next commit. Last lines SIGNOFF FAIL only for the
-rows then missing from signoff/pending, which now lists them.
+Run: `bash .ci/run` on a clean clone of the commit "Layout: stage_core drawn in Magic, extracted in every bench"
+(2026-12-20, an empty HOME, 34.5 minutes on this project's 8-core machine, 187 CPU-minutes), last lines SIGNOFF OPEN
+for both configurations.
 
 | row | limit | tt | ss_cold | ff_hot | tt, 5 mismatch samples | status |
 |---|---|---|---|---|---|---|
@@ -63,7 +62,7 @@ rows then missing from signoff/pending, which now lists them.
 | best-fit offset, reported | - | +0.38 LSB | -1.50 LSB | +2.44 LSB | - | reported |
 | least crossing margin, every stage and conversion | >= 1.5 ns | 1.47 | -0.46 | 2.70 | 1.40 .. 1.62 | missed: pending |
 | power, supply + references + bias, 40 MS/s | <= 2.5 mW | 2.25 | - | - | - | met (extracted core) |
-| stage-1 residue error after best-fit offset | <= 0.5 % | 0.471 | 2.207 | 0.500 | - | missed at ss_cold: pending |
+| stage-1 residue error after best-fit offset | <= 0.5 % | 0.471 | 2.207 | 0.497 | - | missed at ss_cold: pending |
 | input-referred noise at 105 C (.noise + kT/C) | <= 350 uV | 311 | 289 | 332 | - | met (extracted blocks and wiring) |
 | bootstrapped switch start-up | 1 .. 3 cycles | 2 | 2 | 2 | - | met (extracted switch) |
 | core bench residue error (stage_core's own row) | <= 0.5 % | 0.534 | 0.931 | 0.600 | - | missed: pending |
@@ -84,7 +83,7 @@ over the detector delay, stage 2 and kT/C, each from the extracted blocks (its s
 ![staircase at tt](doc/staircase_tt.png)
 
 doc/stage_core_layout.png is written by layout/plot.py in `make layout`, and doc/staircase_tt.png by
-scripts/plot_staircase.py from the tt staircase of the adc run above (`make sim` writes the same plot to build/).
+scripts/plot_staircase.py from the tt staircase of that CI run (`make sim` writes the same plot to build/).
 Codes of the staircase at tt (16 levels from -0.475 to +0.475 V): 6, 22, 38, 55, 71, 87, 104, 120, 136, 152, 169,
 185, 201, 217, 233, 250 (ideal mid-codes 5.9 .. 249.1).
 

@@ -17,9 +17,9 @@ stage_core stacks the blocks in three rows with the capacitor array in the middl
 
 | row | blocks | pins face |
 |---|---|---|
-| bottom | bootstrapped switch (P), DAC switches, bootstrapped switch (N) | up, to the array |
+| bottom | bootstrapped switch (P), DAC switches (centred under the array), bootstrapped switch (N) | up, to the array |
 | middle | capacitor array | both edges: the bottom-plate lines run through it |
-| top (turned over) | top-plate switches, detector, ramp, Cf switches (P, N), phase generator | down, to the array |
+| top (turned over) | phase generator, top-plate switches, detector (on the array's axis), ramp, Cf switches (P, N) | down, to the array |
 
 Between two rows runs a channel with one metal3 track a net. A net that no block carries through from one channel to
 the other, and every port, gets a metal4 spine on the side of the core nearer its pins. Supplies and references have
