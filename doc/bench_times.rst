@@ -77,4 +77,7 @@ about 12), and ``signoff run signoff/stage_core.toml`` 8 minutes and 18 CPU-minu
 cells in under a minute, the core bench about 6 CPU-minutes a corner, the planted layout fault 20 s). Together about
 193 CPU-minutes. The clean-clone CI run of that commit (``bash .ci/run``, the README's results table) took 2,067 s of
 wall time and 187 CPU-minutes in all, inside the 200 that CI's two hours on two cores allow, with little to spare: the
-staircase is still the long pole, and the extraction did not make it slower than the schematic run.
+staircase is still the long pole, and the extraction did not make it slower than the schematic run. A second clean-clone CI run, of the
+commit after it (docs only), took 2,395 s and 210 CPU-minutes with the same verdicts: the same runs cost up to 12 %
+more CPU time from one run to the next on this machine (the tt staircase 950 s in the first, 1,064 s in the
+second), so the budget is not held with a margin. Cutting the staircase's cost is the next step there.
