@@ -55,6 +55,8 @@ def main():
         if not total.get(node):
             raise MeasureError(f"the extracted core has no wiring on {node}")
         own = sum(wiring(cells, block).get(pin, 0.0) for block, pin in pins)
+        if total[node] - own < -0.5e-15:
+            raise MeasureError(f"the blocks hold more wiring on {node} ({own:.4g} F) than the core ({total[node]:.4g} F)")
         values[name] = max(total[node] - own, 0.0)
 
     # the header comes last, so its vdd and models are the corner's

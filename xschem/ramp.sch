@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ramp: P source and N sink of 140 uA each, on only from phase 2 start (the preset window, into the presets) to the crossing; plain cascodes, no loop} -400 -300 0 0 0.3 0.3 {}
+T {ramp: P source and N sink of 180 uA each, on only from phase 2 start (the preset window, into the presets) to the crossing; plain cascodes, no loop} -400 -300 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -180 0 0 {name=p2 lab=vss}
 C {opin.sym} -400 -160 0 0 {name=p3 lab=outp}
