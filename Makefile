@@ -1,11 +1,13 @@
 # singlerampadc: build, simulate and sign off.
 #   make netlist   xschem leaves -> netlist/*.spice (committed; the first line names the generator)
 #   make rtl       zc_align for the transistor benches' d_cosim (Icarus)
+#   make model     the real-number model of the converter (Icarus), for the model and sine64 benches
 #   make sim       the staircase at typical on transistors (and its five mismatch samples), with a PNG of codes
 #                  against input
 #   make cases     over-range inputs (+-130 % of full scale) and steps back into range, at typical
 #   make rates     the converter at 5, 10, 20, 40 MS/s and clock stopped, power and energy per conversion
-#   make sine64    the 64-sample coherent sine on transistors at typical
+#   make sine64    the 64-sample coherent sine on transistors and on the model at typical
+#   make linearity the model's INL, DNL, spectrum and ENOB at each corner: doc/model_records.rst and its PNGs
 #   make layout    stage_core drawn by Magic (layout/stage_core.tcl): build/layout/*.gds and doc/stage_core_layout.png
 #   make test      the project's own tests (measurement code, plot, generated files up to date)
 #   make signoff   the sign-off command on every configuration in signoff/
@@ -16,6 +18,8 @@ PYTHON ?= python3
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=netlist/%.spice)
 VVP := build/rtl/zc_align_cosim.vvp
+MODEL_VVP := build/model/sine_tb.vvp
+MODEL_SV := $(wildcard model/*.sv)
 CASES := tests/cases
 INPUTS := $(CASES)/staircase_pwl.inc $(CASES)/staircase_meas.inc $(CASES)/cases_pwl.inc $(CASES)/cases_meas.inc \
           $(CASES)/residue_pwl.inc $(CASES)/residue_meas.inc $(CASES)/residue_therm.inc $(CASES)/sine64_meas.inc \
@@ -27,9 +31,9 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 .DELETE_ON_ERROR:
 
-.PHONY: all setup netlist rtl inputs layout sim cases sine64 rates test signoff clean
+.PHONY: all setup netlist rtl model inputs layout sim cases sine64 rates linearity test signoff clean
 
-all: netlist rtl inputs layout
+all: netlist rtl model inputs layout
 
 # the Python packages that sim, test and CI use
 setup:
@@ -41,6 +45,8 @@ netlist/%.spice: xschem/%.sch scripts/netlist.sh
 	scripts/netlist.sh $< $@
 
 rtl: $(VVP)
+
+model: $(MODEL_VVP)
 
 layout: build/layout/stage_core.gds
 
@@ -61,6 +67,11 @@ build/layout/stage_core.gds: $(LAYOUT_TCL) layout/markers.py layout/split.py lay
 	        build/layout/own/$$cell.spice || exit 1; \
 	done
 	$(PYTHON) layout/plot.py build/layout/stage_core.gds doc/stage_core_layout.png
+
+# the package first: every block reads its parameters through it
+$(MODEL_VVP): $(MODEL_SV) rtl/zc_align.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ -s sine_tb model/model_params.sv $(filter-out model/model_params.sv,$(MODEL_SV)) rtl/zc_align.sv
 
 $(VVP): rtl/zc_align.sv rtl/zc_align_cosim.sv
 	mkdir -p $(dir $@)
@@ -96,10 +107,12 @@ cases: all
 rates: setup all
 	scripts/rates.sh
 
-# the transistor half of the model-agreement row (about 70 cycles: over an hour on one thread)
-sine64: all
-	scripts/ngrun.sh benches/sine64.sp build/run/sine64
-	$(PYTHON) benches/sine64_post.py build/run/sine64 | tee build/sine64_tt.txt
+# the model-agreement row alone (about 70 cycles on transistors: about half an hour on one thread)
+sine64: setup all
+	signoff sim signoff/adc.toml sine64 --corner tt | tee build/sine64_tt.txt
+
+linearity: setup all
+	scripts/linearity.sh
 
 test: setup all
 	$(PYTHON) -m pytest -q tests

@@ -254,3 +254,27 @@ def charge_rms(freq, current_density, window):
         share = math.sin(math.pi * f * window) ** 2 if f * window < 2 else 0.5
         weighted.append(d * d * share / (math.pi * f) ** 2)
     return math.sqrt(integral(freq, weighted))
+
+
+def enob(codes, signal_bin):
+    """ENOB of a coherent record from its SNDR: (SNDR - 1.76 dB) / 6.02 dB, the signal in its bin."""
+    return (sndr_fft_db(codes, signal_bin) - 1.76) / 6.02
+
+
+def sndr_fft_db(codes, signal_bin):
+    """sndr_db by FFT, for long records: the same definition (every bin but DC and the signal's is error)."""
+    import numpy
+
+    n = len(codes)
+    if n < 8 or n % 2 or not (0 < signal_bin < n // 2):
+        raise MeasureError(f"a record of {n} codes cannot carry a signal in bin {signal_bin}")
+    record = numpy.asarray(codes, dtype=float)
+    power = numpy.abs(numpy.fft.rfft(record - record.mean())) ** 2
+    power[n // 2] /= 2
+    signal = power[signal_bin]
+    rest = power[1:].sum() - signal
+    if signal <= 0:
+        raise MeasureError("no signal in its bin")
+    if rest <= 0:
+        return float("inf")
+    return float(10 * numpy.log10(signal / rest))

@@ -1,7 +1,6 @@
 * sine64: the whole converter on transistors converts a 64-sample coherent sine (bin 29 of 64 at 40 MS/s, so
-* 18.125 MHz, near Nyquist; 0.9 V differential peak, -0.9 dBFS), with the alignment logic acting during the run.
-* Prints the 64 codes c_K; the post script (sine64_post.py) prints sndr_tr_db, the transistors' SNDR. This is the
-* transistor half of the model-agreement row: the model half is not built yet.
+* 18.125 MHz, near Nyquist; 0.45 V differential peak, -0.9 dBFS, phase 17 degrees), with the alignment logic acting
+* during the run. Prints the 64 codes c_K. The sine64 command bench (sine64_run.py) runs it beside the model.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
@@ -11,8 +10,8 @@
 * 40 MHz clock, 100 ps edges
 vclk clks 0 pulse(0 {vdd} 0 100p 100p {tper/2-100p} {tper})
 .param fin={29/64*40e6}
-vinps vps 0 sin({vcm} 0.45 {fin} 0 0 17)
-vinns vns 0 sin({vcm} -0.45 {fin} 0 0 17)
+vinps vps 0 sin({vcm} 0.225 {fin} 0 0 17)
+vinns vns 0 sin({vcm} -0.225 {fin} 0 0 17)
 
 .options method=gear reltol=1e-3
 .options klu

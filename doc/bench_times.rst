@@ -81,3 +81,65 @@ staircase is still the long pole, and the extraction did not make it slower than
 commit after it (docs only), took 2,395 s and 210 CPU-minutes with the same verdicts: the same runs cost up to 12 %
 more CPU time from one run to the next on this machine (the tt staircase 950 s in the first, 1,064 s in the
 second), so the budget is not held with a margin. Cutting the staircase's cost is the next step there.
+
+Simulator tolerances
+--------------------
+
+The first cut tried for the staircase's cost was the simulator's own settings, on copies of the sign-off run's
+decks of the layout commit (extracted core), run by hand on this machine with five other ngspice runs beside them.
+The first 150 ns (six cycles) of the tt staircase, ngspice's counts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - settings
+     - timepoints
+     - Newton iterations
+     - analysis time (s)
+   * - gear, reltol 1e-3, step at most 100 ps (the decks' own)
+     - 2,800
+     - 10,768
+     - 273
+   * - gear, reltol 2e-3
+     - 2,158
+     - 8,777
+     - 222
+   * - gear, reltol 1e-3, step at most 200 ps
+     - 2,534
+     - 10,194
+     - 275
+   * - gear, reltol 2e-3, step at most 200 ps
+     - 1,754
+     - 7,723
+     - 194
+   * - gear, reltol 2e-3, abstol 1e-10, vntol 1e-5, step at most 200 ps
+     - 1,766
+     - 7,512
+     - 179
+   * - trap, reltol 1e-3
+     - 2,074
+     - 8,576
+     - 222
+   * - trap, reltol 2e-3, step at most 200 ps
+     - 1,130
+     - 5,926
+     - 138
+
+Trap with reltol 2e-3 stopped the whole residue deck at 400 ns ("timestep too small" in the bootstrapped switch's
+isolbox diode), so it is out. The gear setting with reltol 2e-3, abstol 1e-10, vntol 1e-5 and 200 ps ran the whole
+decks with about a fifth less CPU (tt staircase 784 s, residue 611 s), but moved the figures: the tt staircase's
+error from 0.70 to 1.03 LSB (its offset from +0.38 to +0.13 LSB), the tt residue error from 0.471 % to 0.519 % and
+the ss_cold one from 2.207 % to 2.281 %. The tt residue at reltol 5e-4 gave 0.450 % (1,122 s). So the residue
+figure moves by about 0.02 % a halving of reltol below 1e-3 and by 0.05 % above it, against a 0.5 % limit: the
+decks keep reltol 1e-3 and 100 ps, and the cost has to come from the circuit (MOSFETs and edges a cycle) or from
+fewer cycles, not from the tolerances.
+
+The model and sine64 benches
+----------------------------
+
+Measured on single runs by hand at tt (one thread, other work beside them): the model bench's block runs take
+about 110 s for the comparators (21 StrongARMs, four phase generators and the ladder over six decisions), 35 to
+40 s for the ramp run on the extracted core and 0.5 s for the arrays; the model itself 1.5 s a 4096-point record.
+That is about 2.5 CPU-minutes a run, against the 1 CPU-minute planned, and the row has 15 runs (five samples at
+three corners), 15 more for the planted offset-unit fault. The transistor half of sine64 (68.7 cycles of the
+whole converter with the extracted core) took about 60 CPU-minutes, against 35 planned.

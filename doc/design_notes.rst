@@ -215,3 +215,29 @@ Saving a cell with ``save PATH`` also renamed it to the path, so later reads wen
 
 Fix: lay::block deletes the block's .mag before it starts, and lay::keep sets the cell's file path apart and saves
 it under its own name.
+
+16. The 64-sample sine drove the converter far past full scale
+--------------------------------------------------------------
+
+Seen: while the model was given the same 64 samples as the transistor deck of the model-agreement row, the deck's
+sine turned out to be 0.45 V a side, 0.9 V differential peak, against a full scale of 0.5 V differential peak. Its
+comment called that -0.9 dBFS.
+
+Cause: the amplitude was written per side as the differential one. The deck had never been run to its end (about an
+hour on one thread), so no SNDR showed it.
+
+Fix: 0.225 V a side (0.45 V differential peak, -0.9 dBFS), and the model takes its amplitude, phase and sample
+instants from the same numbers. The transistor run then gave 48.09 dB at tt, against 48.72 dB for an ideal 8-bit
+quantizer on the same samples.
+
+17. The model's ramp table did not reach the lowest crossings
+------------------------------------------------------------
+
+Seen: the ramp block run's first table started at -0.5 V differential output, but with the drawn core's overshoot
+of about 0.25 V and the offset unit's 0.19 V shift, in-range residues cross down to about -0.69 V, where the model
+could only hold the first point's rate.
+
+Cause: the table was planned for the schematic's overshoot of about 0.1 V.
+
+Fix: the table runs from -0.9 V (the top conversion passes every level from its preset up), and t0 is taken at
+-0.9 V.

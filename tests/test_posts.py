@@ -49,16 +49,6 @@ def test_residue_post_known_answer(tmp_path):
     assert post("residue_post.py", tmp_path).returncode == 1
 
 
-def test_sine64_post_known_answer_and_short_record(tmp_path):
-    codes = [math.floor(128 + 120 * math.sin(2 * math.pi * 29 * i / 64 + 0.3)) for i in range(64)]
-    (tmp_path / "run.log").write_text("".join(f"c_{k} = {c}\n" for k, c in enumerate(codes)))
-    result = post("sine64_post.py", tmp_path)
-    assert result.returncode == 0
-    assert 44 < figures(result.stdout)["sndr_tr_db"] < 54
-    (tmp_path / "run.log").write_text("".join(f"c_{k} = {c}\n" for k, c in enumerate(codes[:60])))
-    assert post("sine64_post.py", tmp_path).returncode == 1
-
-
 def test_staircase_post_needs_its_crossings_record(tmp_path):
     vins = [-0.475 + k * 0.95 / 15 for k in range(16)]
     (tmp_path / "run.log").write_text("".join(f"c_{k} = {math.floor(v * 256 + 128)}\nvin_{k} = {v}\n"

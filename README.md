@@ -102,9 +102,11 @@ Each installs the Python packages it uses (scripts/setup.sh: pytest, matplotlib,
 
 Other targets: `make netlist` (xschem leaves to netlist/), `make layout` (stage_core and its blocks drawn by Magic
 into build/layout/, their own extraction of the cells with the isolated p-well, and doc/stage_core_layout.png),
-`make rtl` (zc_align for the benches' d_cosim),
+`make rtl` (zc_align for the benches' d_cosim), `make model` (the real-number model, doc/model.rst),
 `make cases` (over-range cases), `make rates` (power and energy per conversion against clock rate, written to
-doc/rates.rst), `make sine64`, `make signoff` (the sign-off command on every configuration in signoff/).
+doc/rates.rst), `make sine64` (the model-agreement row alone), `make linearity` (the model's INL, DNL, spectrum
+and ENOB at each corner, written to doc/model_records.rst), `make signoff` (the sign-off command on every
+configuration in signoff/).
 
 ## Sign-off
 
@@ -131,6 +133,9 @@ fault.
 - `scripts/` netlisting, hand runs of a deck (`ngrun.sh`), the install step (`setup.sh`), `make rates` and the
   staircase plot
 - `rtl/` zc_align (SystemVerilog) and its d_cosim wrapper
+- `model/` the real-number model of the converter (SystemVerilog, Icarus), one module a block; its parameters come
+  from the model bench's block runs (benches/model_run.py and the model_*.sp decks)
 - `signoff/` the sign-off configuration, the locked limits' copy and the pending list
 - `tests/` the project's tests (`cases/` inputs it writes itself, `fixtures/` files taken from elsewhere)
-- `doc/` design review table, block notes, design notes, bench times, crossed corners and power against rate
+- `doc/` design review table, block notes, design notes, bench times, crossed corners, power against rate, the
+  model and its records
