@@ -85,10 +85,11 @@ def write_table(doc, results, failures, run_name):
              "(``signoff sim signoff/adc.toml model --corner CORNER --samples 0``). INL and DNL are from the code",
              f"density of a {LONG}-point sine at 40 MS/s overdriving the range to {OVERDRIVE} V, with the best-fit",
              f"line removed from the INL; ENOB and SFDR are from a {SHORT}-point sine at -0.5 dBFS near Nyquist. kT/C",
-             "noise is on in every record.", "",
+             "noise is on in every record. Phase left is the least time from a ramp's stop to the end of its phase 2;",
+             "a negative one means a residue frozen by the phase end.", "",
              ".. list-table::", "   :header-rows: 1", ""]
     head = ["corner", "INL (LSB)", "DNL (LSB)", "missing codes", "ENOB 40 MS/s", "SFDR (dB)", "ENOB 60 MS/s",
-            "least margin at 60 MS/s (ns)"]
+            "phase left at 60 MS/s (ns)"]
     lines += ["   * - " + head[0]] + [f"     - {h}" for h in head[1:]]
     for corner in CORNERS:
         if corner in failures:

@@ -1,5 +1,6 @@
 """The committed generated files equal what their generators write now: each leaf's netlist (xschem, through
-scripts/netlist.sh) and the benches' input and read-out includes (benches/gen_inputs.py)."""
+scripts/netlist.sh), the benches' input and read-out includes (benches/gen_inputs.py) and the model bench's
+comparator deck (benches/model_trips_gen.py)."""
 import shutil
 import subprocess
 import sys
@@ -31,3 +32,9 @@ def test_bench_includes_are_current(kind, tmp_path):
     assert written, f"gen_inputs.py {kind} wrote nothing"
     for path in written:
         assert path.read_text() == (ROOT / "tests/cases" / path.name).read_text(), f"regenerate tests/cases/{path.name}"
+
+
+def test_model_trips_deck_is_current(tmp_path):
+    out = tmp_path / "model_trips.sp"
+    subprocess.run([sys.executable, str(ROOT / "benches/model_trips_gen.py"), "--out", str(out)], check=True)
+    assert out.read_text() == (ROOT / "benches/model_trips.sp").read_text(), "run benches/model_trips_gen.py"
