@@ -7,8 +7,8 @@ ap.add_argument("--tmax", default="5n")
 ap.add_argument("--opts", default="")
 ap.add_argument("--out", default=str(__import__("pathlib").Path(__file__).resolve().parent / "model_trips.sp"))
 a = ap.parse_args()
-N = 6            # decisions per comparator: 32 mV down to 2 mV
-SPAN = 0.064     # twice the first step: the search covers th +- 62 mV
+N = 7            # decisions per comparator: 64 mV down to 2 mV
+SPAN = 0.128     # twice the first step: the search covers th +- 126 mV
 T = 150.0        # first clock edge (a priming cycle; decisions count from the next edge)
 XC = 6.0         # crossing after each stage's clock edge
 WS, WL = 5.0, 3.0
@@ -118,7 +118,9 @@ for n, tp, tn, th, ph, cm, g in comps:
         w(f"cb{i}_{n} b{i}_{n} 0 1p")
         w(f"bb{i}_{n} 0 b{i}_{n} i = 10m*(v(w{g}{i})*(v(d_{n}) - v(b{i}_{n})) - (time < 1n)*v(b{i}_{n}))")
 w("")
-w(".options method=gear reltol=1e-3")
+w("* A shunt of 1 Tohm on every node: without it two of five mismatch samples at ff_hot stopped at \"timestep too")
+w("* small\" with the latches' inner nodes floating in reset.")
+w(".options method=gear reltol=1e-3 rshunt=1e12")
 w(".options klu")
 if a.opts:
     w(".options " + a.opts)

@@ -138,7 +138,7 @@ The model and sine64 benches
 ----------------------------
 
 Measured on single runs by hand at tt (one thread, other work beside them): the model bench's block runs take
-about 110 s for the comparators (21 StrongARMs, four phase generators and the ladder over six decisions), 35 to
+100 to 120 s for the comparators (21 StrongARMs, four phase generators and the ladder over a priming cycle and six decisions; a seventh was added after a mismatch sample at ss_cold tripped beyond the first search range), 35 to
 40 s for the ramp run on the extracted core and 0.5 s for the arrays; the model itself 1.5 s a 4096-point record.
 That is about 2.5 CPU-minutes a run, against the 1 CPU-minute planned, and the row has 15 runs (five samples at
 three corners), 15 more for the planted offset-unit fault. The transistor half of sine64 (68.7 cycles of the

@@ -69,8 +69,8 @@ netlist of the run, then writes ``params.txt`` in its run folder:
    * - trips
      - ``benches/model_trips.sp`` (written by ``benches/model_trips_gen.py``)
      - the 21 comparators on the ladder, each stage's six on a phase generator of its own as in the converter;
-       each input is searched to its trip point by a successive approximation in the bench, six decisions from
-       32 mV down to 2 mV
+       each input is searched to its trip point by a successive approximation in the bench, seven decisions from
+       64 mV down to 2 mV after a priming cycle
    * - ramp
      - ``benches/model_ramp.sp``
      - the extracted stage_core loaded by the next stage's input, with a fixed DAC code: the rate against level

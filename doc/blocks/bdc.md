@@ -119,3 +119,9 @@ rest (latch, switches, caps) was not run. This is open (see below).
 - tt: the slowest falling decision (456 ps, +62.5 mV cell) is 4 ps above the previous cell's slowest (452 ps,
   which also contained the cell's own stb inverter).
 - Not run: reltol 1e-3, the hold at 5 MS/s (200 ns), mismatch at ss_cold and ff_hot.
+- In the model bench's trips run (21 cells on the ladder with the converter's phase generators, stage 1's input at
+  vcm and the others at vdd/2, a search to 0.5 mV in the bench, one thread; its 8-decision version by hand), every
+  threshold tripped within -8.25 .. +3.75 mV of nominal at tt and ff_hot, but 12 to 35 mV toward zero at ss_cold
+  (worst at +-187.5 mV, the middle cell at -0.25 mV). That alone takes the 21 mV offset budget; the cause is not
+  isolated yet. The first decision after a 150 ns hold with the clock stopped also came out wrong at a clean level
+  (stage 2 at tt), which matters for a clock that stops.
