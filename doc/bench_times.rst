@@ -143,3 +143,9 @@ Measured on single runs by hand at tt (one thread, other work beside them): the 
 That is about 2.5 CPU-minutes a run, against the 1 CPU-minute planned, and the row has 15 runs (five samples at
 three corners), 15 more for the planted offset-unit fault. The transistor half of sine64 (68.7 cycles of the
 whole converter with the extracted core) took about 60 CPU-minutes, against 35 planned.
+
+The clean-clone CI run of the model's commit (``bash .ci/run``, the README's results table) took 6,189 s of wall time
+and 323 CPU-minutes on this 8-core machine. The sign-off command started the 64-sample sine only after the
+staircase and the model runs, so its single run of about 50 CPU-minutes set the wall time; the offset-unit fault's
+15 model runs took another 10 minutes. On a 2-core machine this run would take well over CI's two hours, so the
+budget is missed (signoff/pending, cpu_budget).

@@ -88,14 +88,16 @@ prints both SNDRs and their gap.
 What it shows
 -------------
 
-At tt and ff_hot the model gives 7.70 and 7.66 bit at 40 MS/s, and at ss_cold 6.91 bit, below the 7.3 bit row
-(doc/model_records.rst has the runs and the INL, DNL and SFDR at each corner, and model_linearity.png the curves).
-The ss_cold loss is the ramp: on the drawn core at ss_cold it runs at 0.34 V/ns just after the preset, 0.23 V/ns
-mid-span and 0.19 V/ns at +0.6 V, so the overshoot changes with the crossing level, most for the lowest residues
-(INL down to -2.9 LSB at the bottom codes). With the same run's rate table made flat, the model gives 7.83 bit
-at ss_cold. This is the error that the residue row sees on transistors at ss_cold, and the coarse/fine transfer
-is the planned cure. At 60 MS/s the upper residues at ss_cold no longer cross before phase 2 ends and are frozen
-(6.70 bit), while tt keeps 0.39 ns and ff_hot 1.16 ns to spare.
+Over the five mismatch samples at each corner the model gives 7.59 to 7.73 bit at tt, 7.66 to 7.74 bit at ff_hot
+and 6.16 to 7.03 bit at ss_cold at 40 MS/s, against the 7.3 bit row; without mismatch 7.71, 7.66 and 6.84 bit
+(doc/model_records.rst has those runs with the INL, DNL and SFDR, and model_linearity.png the curves). The ss_cold
+loss is the ramp: on the drawn core at ss_cold it runs at 0.34 V/ns just after the preset, 0.23 V/ns mid-span and
+0.19 V/ns at +0.6 V, so the overshoot changes with the crossing level, most for the lowest residues (INL down to
+-2.9 LSB at the bottom codes). With the same run's rate table made flat, the model gives 7.83 bit at ss_cold. This
+is the error that the residue row sees on transistors at ss_cold, and the coarse/fine transfer is the planned cure.
+The worst sample adds a comparator 65 mV off its threshold, beyond the redundancy. At 60 MS/s the upper residues at
+ss_cold no longer cross before phase 2 ends and are frozen (4.8 to 6.7 bit over the samples), while tt keeps about
+0.4 ns and ff_hot 1.2 ns to spare and lose nothing.
 
 What the model leaves out
 -------------------------

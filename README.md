@@ -50,39 +50,53 @@ clamp(128 + 32 D1 + 8 D2 + 2 D3 + F - 2, 0, 255), three cycles after the sample.
 Every figure names its run and whether it comes from the schematic, an extracted layout or the model. stage_core is
 drawn, and every row below that holds a stage is judged on its extraction (with the drawn blocks of the flash's
 phase generator and the dummy stage input extracted too); the comparators, clock buffer, bias and ladder are still
-schematics. The model is not built yet.
+schematics. The model (doc/model.rst) takes its parameters from block runs on the same netlists at the run's corner
+and mismatch sample.
 
-Run: `bash .ci/run` on a clean clone of the commit "Layout: stage_core drawn in Magic, extracted in every bench"
-(2026-12-20, an empty HOME, 34.5 minutes on this project's 8-core machine, 187 CPU-minutes), last lines SIGNOFF OPEN
-for both configurations.
+Run: `bash .ci/run` on a clean clone of the commit "Model: real-number model of the converter from block runs at
+each corner, model and sine64 benches, offset-unit fault" (2026-12-20, an empty HOME, this project's 8-core
+machine; 6,189 s of wall time, 323 CPU-minutes), last lines SIGNOFF FAIL for adc and SIGNOFF OPEN for stage_core.
+adc failed on one item alone: the planted offset-unit fault, which the sign-off command can't count as caught while
+the ENOB row fails without it; it is now on signoff/pending (adc:faults:offset_unit_size), and no full CI ran after. The model rows marked (*) come from
+the two commits after it, whose comparator block run drives stage 1's input common mode (it floated in the CI run's
+deck, and its search range was too narrow for one ss_cold sample): `signoff run signoff/adc.toml --only =spec
+--items=enob` on that tree. The model half of the 64-sample sine, rerun by hand on that tree's tt parameters (from
+`make linearity`) against the CI run's transistor codes, gives the same 47.99 dB.
 
-| row | limit | tt | ss_cold | ff_hot | tt, 5 mismatch samples | status |
+| row | limit | tt | ss_cold | ff_hot | 5 mismatch samples | status |
 |---|---|---|---|---|---|---|
-| staircase error after best-fit offset | <= 2 LSB | 0.70 | 1.60 | 0.55 | 0.68 .. 0.96 | met (extracted core) |
-| best-fit offset, reported | - | +0.38 LSB | -1.50 LSB | +2.44 LSB | - | reported |
-| least crossing margin, every stage and conversion | >= 1.5 ns | 1.47 | -0.46 | 2.70 | 1.40 .. 1.62 | missed: pending |
+| staircase error after best-fit offset | <= 2 LSB | 0.70 | 1.66 | 0.55 | tt: 0.68 .. 0.90 | met (extracted core) |
+| best-fit offset, reported | - | +0.38 LSB | -1.44 LSB | +2.44 LSB | - | reported |
+| least crossing margin, every stage and conversion | >= 1.5 ns | 1.47 | -0.46 | 2.70 | tt: 1.40 .. 1.62 | missed: pending |
 | power, supply + references + bias, 40 MS/s | <= 2.5 mW | 2.25 | - | - | - | met (extracted core) |
-| stage-1 residue error after best-fit offset | <= 0.5 % | 0.471 | 2.207 | 0.497 | - | missed at ss_cold: pending |
+| stage-1 residue error after best-fit offset | <= 0.5 % | 0.471 | 2.207 | 0.500 | - | missed at ss_cold: pending |
 | input-referred noise at 105 C (.noise + kT/C) | <= 350 uV | 311 | 289 | 332 | - | met (extracted blocks and wiring) |
 | bootstrapped switch start-up | 1 .. 3 cycles | 2 | 2 | 2 | - | met (extracted switch) |
+| ENOB at 40 MS/s, near-Nyquist sine (*) | >= 7.3 bit | - | - | - | tt 7.59 .. 7.73, ss_cold 6.16 .. 7.03, ff_hot 7.66 .. 7.74 | missed at ss_cold: pending (model) |
+| ENOB at 60 MS/s, stretch (*) | >= 7.0 bit | - | - | - | tt 7.59 .. 7.73, ss_cold 4.78 .. 6.72, ff_hot 7.66 .. 7.74 | missed at ss_cold, stretch (model) |
+| model SNDR against the transistors, 64-sample sine | <= 2 dB | 0.11 (48.09 dB transistors, 47.99 dB model) | - | - | - | met (model and extracted core) |
 | core bench residue error (stage_core's own row) | <= 0.5 % | 0.534 | 0.931 | 0.600 | - | missed: pending |
 | DRC, LVS, extraction of stage_core and its blocks | clean | | | | | DRC and extraction clean; LVS clean but for the two cells with the isolbox (tool row) |
-| ENOB (model), model agreement, logic bench, flow | | | | | | not built: pending |
+| logic bench, flow | | | | | | not built: pending |
 
-On the schematic, before the layout, the same rows gave 0.86 / 0.92 / 1.39 LSB, a crossing margin of 3.45 / 2.09 /
-4.44 ns, 1.63 mW and a residue error of 0.294 / 1.058 / 0.320 %. The drawn core is slower: its wiring puts 40 to 90 fF
-on the summing nodes, outputs and bottom plates and 15 to 50 fF on the phase generator's and detector's inner nodes
-(doc/blocks/stage_core.md). The phase generator was sized for its wiring, the detector's CPO went, the ramp runs at
-180 uA and the offset unit is 0.26 Cf, which brought the staircase back within its limit at every corner; the crossing
-margin and the residue error at ss_cold stay open (design note 14). Power rose from 1.63 to 2.25 mW with the wiring
-the phases now switch. The noise figure adds the detector over its own noise bandwidth, the ramp's current noise
-over the detector delay, stage 2 and kT/C, each from the extracted blocks (its stretch row, 250 uV, is missed).
+The ENOB row is judged on mismatch samples at each corner (the model's rows have no nominal run). At ss_cold the
+ramp's rate changes with output level on the drawn core (0.34 V/ns just after the preset, 0.19 V/ns at +0.6 V), so
+the overshoot changes with the crossing level: the model puts the INL at -2.9 LSB at the bottom codes there
+(doc/model_records.rst), and with the rate table made flat it gives 7.83 bit. The same error is the residue row's
+miss at ss_cold. On the schematic, before the layout, the transistor rows gave 0.86 / 0.92 / 1.39 LSB, a crossing
+margin of 3.45 / 2.09 / 4.44 ns, 1.63 mW and a residue error of 0.294 / 1.058 / 0.320 %; the drawn core is slower
+and its wiring adds 40 to 90 fF on the summing nodes, outputs and bottom plates (design note 14). The noise figure
+adds the detector over its own noise bandwidth, the ramp's current noise over the detector delay, stage 2 and kT/C,
+each from the extracted blocks (its stretch row, 250 uV, is missed).
+
+![model INL and DNL](doc/model_linearity.png)
 
 ![stage_core layout](doc/stage_core_layout.png)
 
 ![staircase at tt](doc/staircase_tt.png)
 
-doc/stage_core_layout.png is written by layout/plot.py in `make layout`, and doc/staircase_tt.png by
+doc/model_linearity.png is written by `make linearity` with doc/model_records.rst (the model at each corner without
+mismatch), doc/stage_core_layout.png by layout/plot.py in `make layout`, and doc/staircase_tt.png by
 scripts/plot_staircase.py from the tt staircase of that CI run (`make sim` writes the same plot to build/).
 Codes of the staircase at tt (16 levels from -0.475 to +0.475 V): 6, 22, 38, 55, 71, 87, 104, 120, 136, 152, 169,
 185, 201, 217, 233, 250 (ideal mid-codes 5.9 .. 249.1).

@@ -125,3 +125,6 @@ rest (latch, switches, caps) was not run. This is open (see below).
   (worst at +-187.5 mV, the middle cell at -0.25 mV). That alone takes the 21 mV offset budget; the cause is not
   isolated yet. The first decision after a 150 ns hold with the clock stopped also came out wrong at a clean level
   (stage 2 at tt), which matters for a clock that stops.
+- In the model bench's runs with mismatch at ss_cold (a search of +-126 mV to 2 mV), sample 5 put stage 1's
+  +187.5 mV cell at +122.5 mV: 65 mV off, beyond the 54 mV that the stage's redundancy takes, and the model shows
+  the missing codes it leaves (6.16 bit for that sample).
