@@ -141,3 +141,14 @@ def test_sine64_reads_its_64_codes_and_fails_on_a_short_record():
     assert 44 < sndr_db(sine64_run.codes_from_log(log), 29) < 54
     with pytest.raises(MeasureError):
         sine64_run.codes_from_log("".join(f"c_{k} = {c}\n" for k, c in enumerate(codes[:60])))
+
+
+def test_ktc_noise_has_its_known_size(tmp_path):
+    # at a temperature where sqrt(2kT/C) with 0.5 pF a side is 1 LSB, stages 2 and 3 adding 1/16 and 1/256 of that
+    # power: noise of 1.03 LSB rms with the quantizer's 0.29, against a signal of 0.4717 V peak
+    values = ideal_parameters()
+    values["temp"] = LSB ** 2 * 0.5e-12 / (2 * 1.380649e-23) - 273.15
+    codes, _ = run_model(tmp_path, values, noise=True)
+    noise = math.sqrt((1 + 1 / 16 + 1 / 256) + 1 / 12)
+    expected = 20 * math.log10(0.4717 / math.sqrt(2) / LSB / noise)
+    assert sndr_fft_db(codes, 2047) == pytest.approx(expected, abs=0.6)
