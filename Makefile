@@ -23,7 +23,7 @@ MODEL_SV := $(wildcard model/*.sv)
 CASES := tests/cases
 INPUTS := $(CASES)/staircase_pwl.inc $(CASES)/staircase_meas.inc $(CASES)/cases_pwl.inc $(CASES)/cases_meas.inc \
           $(CASES)/residue_pwl.inc $(CASES)/residue_meas.inc $(CASES)/residue_therm.inc $(CASES)/sine64_meas.inc \
-          $(CASES)/rates_40_pwl.inc
+          $(CASES)/rates_40_pwl.inc $(CASES)/steps_pwl.inc $(CASES)/steps_meas.inc
 
 LAYOUT_TCL := $(wildcard layout/*.tcl)
 LAYOUT_BLOCKS := topsw capdac bootsw dacsw cfsw zcd ramp phasegen
@@ -93,6 +93,9 @@ $(CASES)/sine64_meas.inc: benches/gen_inputs.py
 
 $(CASES)/rates_40_pwl.inc: benches/gen_inputs.py
 	$(PYTHON) benches/gen_inputs.py rates $(CASES)
+
+$(CASES)/steps_%.inc: benches/gen_inputs.py
+	$(PYTHON) benches/gen_inputs.py steps $(CASES)
 
 sim: setup all
 	signoff sim signoff/adc.toml staircase --corner tt | tee build/staircase_tt.txt

@@ -100,6 +100,56 @@ def crossing_margins(time, latch, phase2, deadline, level, start, stop):
     return margins
 
 
+def value_at(time, values, at):
+    """values at the instant `at`, by linear interpolation; the record must span it."""
+    if not time or not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at:.4g} s lies outside the record")
+    i = next(i for i in range(len(time)) if time[i] >= at)
+    if i == 0 or time[i] == time[i - 1]:
+        return values[i]
+    return values[i - 1] + (values[i] - values[i - 1]) * (at - time[i - 1]) / (time[i] - time[i - 1])
+
+
+def stale_crossings(time, preset, crossing, level, start, stop):
+    """Times (s) within [start, stop] at which the preset falls while the detector output is still high: a
+    crossing flag left from before the ramp, which the crossing latch or the ramp's stop switches would take."""
+    falls = [t for t in edges(time, preset, level, False) if start <= t <= stop]
+    if not falls:
+        raise MeasureError(f"no preset ends between {start:.4g} and {stop:.4g} s")
+    return [t for t in falls if value_at(time, crossing, t) > level]
+
+
+def phase2_timeline(time, clock, phase2, preset, crossing, latch, outp, outn, level, start, stop):
+    """The steps of each phase 2 that begins within [start, stop], for a stage whose phase 2 starts on the clock's
+    falling edge and ends on its rising edge (s and V): clock edge to p2, preset, output at the preset's end, ramp
+    to the detector's output, detector output to the crossing latch, and the latch's margin to the phase end. A
+    phase with no crossing has None in the steps after the preset."""
+    ck_falls, ck_rises = edges(time, clock, level, False), edges(time, clock, level, True)
+    p2_rises = [t for t in edges(time, phase2, level, True) if start <= t <= stop]
+    pre_falls, zc_rises, xd_rises = (edges(time, v, level, r) for v, r in ((preset, False), (crossing, True), (latch, True)))
+    steps = []
+    for rise in p2_rises:
+        edge = max((t for t in ck_falls if t <= rise), default=None)
+        end = next((t for t in ck_rises if t > rise), None)
+        pre = next((t for t in pre_falls if rise < t < (end or rise)), None)
+        if edge is None or end is None or pre is None:
+            raise MeasureError(f"phase 2 starting at {rise:.4g} s lacks its clock edges or its preset's end")
+        zc = next((t for t in zc_rises if pre <= t < end + 2e-9), None)
+        xd = next((t for t in xd_rises if pre <= t < end + 2e-9), None)
+        start_v = value_at(time, outp, pre) - value_at(time, outn, pre)
+        row = {"p2_start": rise, "clock_to_p2": rise - edge, "preset": pre - rise, "out_at_preset_end": start_v,
+               "ramp": None, "rate": None, "detector_to_latch": None, "margin": (end - xd) if xd else None}
+        if zc is not None:
+            row["ramp"] = zc - pre
+            row["rate"] = (value_at(time, outp, zc) - value_at(time, outn, zc) - start_v) / (zc - pre)
+        if zc is not None and xd is not None:
+            row["detector_to_latch"] = xd - zc
+        steps.append(row)
+    if not steps:
+        raise MeasureError(f"no phase 2 starts between {start:.4g} and {stop:.4g} s")
+    return steps
+
+
 def least(values_by_name):
     """The smallest value and where it is, over {name: [values]}."""
     name, index, value = min(((n, i, v) for n, vs in values_by_name.items() for i, v in enumerate(vs)),

@@ -25,7 +25,7 @@ def test_netlist_is_current(cell, tmp_path):
     assert out.read_text() == (ROOT / "netlist" / f"{cell}.spice").read_text(), f"run make netlist: {cell}"
 
 
-@pytest.mark.parametrize("kind", ["staircase", "cases", "residue", "sine64"])
+@pytest.mark.parametrize("kind", ["staircase", "cases", "residue", "sine64", "steps"])
 def test_bench_includes_are_current(kind, tmp_path):
     subprocess.run([sys.executable, str(ROOT / "benches/gen_inputs.py"), kind, str(tmp_path)], check=True)
     written = sorted(tmp_path.glob(f"{kind}_*.inc"))

@@ -294,3 +294,49 @@ def test_read_value_known_answer_and_failures():
         m.read_value("td_s = \n", "td_s")
     with pytest.raises(m.MeasureError):
         m.read_value("nothing\n", "td_s")
+
+
+def test_value_at_interpolates_and_fails_outside():
+    time, values = [0.0, 1e-9, 2e-9], [0.0, 1.0, 3.0]
+    assert m.value_at(time, values, 1.5e-9) == pytest.approx(2.0)
+    assert m.value_at(time, values, 0.0) == 0.0
+    with pytest.raises(m.MeasureError):
+        m.value_at(time, values, 2.5e-9)
+
+
+def test_stale_crossing_found_only_where_zc_outlasts_the_preset():
+    time = [i * 0.01e-9 for i in range(6001)]            # 0 .. 60 ns
+    preset = [1.2 if (t % 25e-9) < 3e-9 else 0.0 for t in time]      # falls at 3 ns and 28 ns
+    crossing = square(time, 27.5e-9, 40e-9)              # high across the second preset's end only
+    stale = m.stale_crossings(time, preset, crossing, 0.6, 0.0, 55e-9)
+    assert len(stale) == 1 and stale[0] == pytest.approx(28e-9, abs=0.02e-9)
+    early = square(time, 2.5e-9, 2.9e-9)                 # a pulse that ends before the preset does
+    assert m.stale_crossings(time, preset, early, 0.6, 0.0, 55e-9) == []
+    with pytest.raises(m.MeasureError):
+        m.stale_crossings(time, [0.0] * len(time), crossing, 0.6, 0.0, 55e-9)
+
+
+def test_phase2_timeline_known_answer():
+    time = [i * 0.01e-9 for i in range(5001)]            # 0 .. 50 ns
+    clock = [1.2 if (t % 25e-9) < 12.5e-9 else 0.0 for t in time]    # falls at 12.5 ns, rises at 25 ns
+    phase2 = square(time, 13.5e-9, 25.7e-9)              # 1 ns after the falling edge
+    preset = [1.2 if t < 15.5e-9 or t > 26e-9 else 0.0 for t in time]   # preset 2 ns
+    crossing = square(time, 21.5e-9, 25.8e-9)            # ramp 6 ns
+    latch = square(time, 21.9e-9, 26e-9)                 # latch 0.4 ns after zc, 3.1 ns before the edge
+    outp = [0.0 if t < 15.5e-9 else 0.1e9 * (t - 15.5e-9) for t in time]   # 0.1 V/ns a side from the preset's end
+    outn = [1.2 - v for v in outp]
+    steps = m.phase2_timeline(time, clock, phase2, preset, crossing, latch, outp, outn, 0.6, 10e-9, 20e-9)
+    assert len(steps) == 1
+    row = steps[0]
+    assert row["clock_to_p2"] == pytest.approx(1e-9, abs=0.02e-9)
+    assert row["preset"] == pytest.approx(2e-9, abs=0.02e-9)
+    assert row["out_at_preset_end"] == pytest.approx(-1.2, abs=0.01)
+    assert row["ramp"] == pytest.approx(6e-9, abs=0.02e-9)
+    assert row["rate"] == pytest.approx(0.2e9, rel=0.01)
+    assert row["detector_to_latch"] == pytest.approx(0.4e-9, abs=0.02e-9)
+    assert row["margin"] == pytest.approx(3.1e-9, abs=0.02e-9)
+    never = m.phase2_timeline(time, clock, phase2, preset, [0.0] * len(time), [0.0] * len(time), outp, outn, 0.6,
+                              10e-9, 20e-9)[0]
+    assert never["margin"] is None and never["ramp"] is None
+    with pytest.raises(m.MeasureError):
+        m.phase2_timeline(time, clock, phase2, [1.2] * len(time), crossing, latch, outp, outn, 0.6, 10e-9, 20e-9)

@@ -88,6 +88,60 @@ def test_staircase_post_known_answer_with_its_crossings_record(tmp_path):
     assert got["crossing_margin_ns"] == pytest.approx(5.4, abs=0.1)
 
 
+def steps_record(folder, stale_at=None, drop=None):
+    """A steps bench's run folder: ideal codes +2 LSB for its 26 levels, phases as in the staircase test, every
+    stage's preset ending 2 ns into phase 2 and its detector rising 6 ns in; stage 2's detector also high across
+    the preset's end of the phase that starts at stale_at (s)."""
+    vins = [0.49 - k * 0.0625 for k in range(16)] + [0.49, -0.49, 0.45, -0.40, 0.49, -0.30, 0.40, -0.49, 0.30, -0.45]
+    codes = [min(255, math.floor(v * 256 + 128) + 2) for v in vins]
+    (folder / "run.log").write_text("".join(f"c_{k} = {c}\nvin_{k} = {v}\n" for k, (c, v) in enumerate(zip(codes, vins))))
+    step, period = 0.05e-9, 25e-9
+    starts = (12.6e-9, 0.1e-9, 12.6e-9)
+    names = ["v(xadc.xd1)", "v(xadc.xd2)", "v(xadc.xd3)", "v(xadc.xs1.xcore.p2)", "v(xadc.xs2.xcore.p2)",
+             "v(xadc.xs3.xcore.p2)", "v(clk)"] + [f"v(xadc.xs{s}.xcore.{n})" for n in ("pre", "zc") for s in (1, 2, 3)]
+    names += ["v(xadc.o1p)", "v(xadc.o1n)"]
+    rows = []
+    for t in (i * step for i in range(int(810e-9 / step))):
+        clk = 1.2 if t % period < 12.5e-9 else 0.0
+        into = [(t - s) % period for s in starts]
+        p2 = [1.2 if x < 13e-9 else 0.0 for x in into]
+        pre = [0.0 if 2e-9 <= x < 13e-9 else 1.2 for x in into]
+        zc = [1.2 if 6e-9 <= x < 13e-9 else 0.0 for x in into]
+        if stale_at is not None and stale_at + 1.5e-9 <= t < stale_at + 2.5e-9:
+            zc[1] = 1.2
+        latch = [1.2 if 6.4e-9 <= x < 13e-9 else 0.0 for x in into]
+        outp = 0.0 if not 2e-9 <= into[0] < 13e-9 else min(1.0, 0.1e9 * (into[0] - 2e-9))
+        rows.append(" ".join(f"{x:.6g}" for x in [t] + latch + p2 + [clk] + pre + zc + [outp, 1.2 - outp]))
+    if drop:
+        index = names.index(drop)
+        names.pop(index)
+        rows = [" ".join(r.split()[:index + 1] + r.split()[index + 2:]) for r in rows]
+    (folder / "crossings.txt").write_text("time " + " ".join(names) + "\n" + "\n".join(rows) + "\n")
+
+
+def test_steps_post_known_answer(tmp_path):
+    steps_record(tmp_path)
+    result = post("steps_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    got = figures(result.stdout)
+    assert got["high_offset_lsb"] == pytest.approx(2, abs=0.5) and got["swing_offset_lsb"] == pytest.approx(2, abs=0.5)
+    assert got["high_err_lsb"] <= 1.0 and got["swing_err_lsb"] <= 1.0
+    assert got["stale_zc"] == 0
+    assert got["least_margin_ns"] == pytest.approx(6.0, abs=0.1)     # stage 2: latch 6.5 ns, its edge 12.5 ns
+    assert "preset 2.000 ns" in result.stdout and "ramp to zc 4.000 ns" in result.stdout
+
+
+def test_steps_post_counts_a_stale_crossing_and_fails_on_a_lost_column(tmp_path):
+    steps_record(tmp_path, stale_at=300.1e-9)
+    result = post("steps_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["stale_zc"] == 1
+    assert "stage 2 at 302.1" in result.stdout
+    steps_record(tmp_path, drop="v(xadc.xs3.xcore.zc)")
+    result = post("steps_post.py", tmp_path)
+    assert result.returncode == 1 and "xs3.xcore.zc" in result.stderr
+
+
 def test_rates_post_known_answer_and_missing_run(tmp_path):
     runs, doc = tmp_path / "runs", tmp_path / "doc"
     doc.mkdir()
