@@ -46,7 +46,7 @@ xci5 vdd 0 vinp vinn tp3 tn3 vrefn p1 p1b p1e bdcin
 xci6 vdd 0 vinp vinn tp5 tn5 vrefn p1 p1b p1e bdcin
 
 * the next stage's input network on the core's output, on its own phases
-xpg2 vdd 0 ckb 0 xd1 q1 q1b q1e q2 qpre qstbb qren qzen qxd phasegen
+xpg2 vdd 0 ckb 0 xd1 q1 q1b q1e q2 qpre qstbb qp2d qzen qxd phasegen
 xlbp vdd 0 o1p q1 l1p l2p l3p l4p l5p l6p lfp bootsw
 xlbn vdd 0 o1n q1 l1n l2n l3n l4n l5n l6n lfn bootsw
 xltop 0 vrefn lxp lxn q1e topsw

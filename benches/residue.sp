@@ -39,7 +39,7 @@ xs1 vdd 0 vinp vinn o1p o1n vrefp vrefn ib1 ib4 ck 0 xd1 tp1 tp3 tp5 tn1 tn3 tn5
 xs2 vdd 0 o1p o1n o2p o2n vrefp vrefn ib2 ib5 ckb xd1 xd2 tp1 tp3 tp5 tn1 tn3 tn5 b1 b2 b3 b4 b5 b6 stage
 
 * stage 3's input network on stage 2's output, on stage 3's own phases
-xpg3 vdd 0 ck 0 xd2 q1 q1b q1e q2 qpre qstbb qren qzen qxd phasegen
+xpg3 vdd 0 ck 0 xd2 q1 q1b q1e q2 qpre qstbb qp2d qzen qxd phasegen
 xlbp vdd 0 o2p q1 l1p l2p l3p l4p l5p l6p lfp bootsw
 xlbn vdd 0 o2n q1 l1n l2n l3n l4n l5n l6n lfn bootsw
 xltop 0 vrefn lxp lxn q1e topsw

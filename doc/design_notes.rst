@@ -54,7 +54,7 @@ devices per cycle disturbs their high-impedance gate lines, which recover over t
 cascode has too little output resistance at the main devices' 0.1 V of drain headroom.
 
 Fix: the fourth cut, decided on its own bench on the stage's real load, switches its current on at the start of phase
-2 (into the presets for the first ~2.3 ns) and off at the crossing, straight from the detector, with plain cascodes
+2 (into the presets until the preset ends) and off at the crossing, straight from the detector, with plain cascodes
 and no loop. Its overshoot, the figure that matters, varies by a few mV over the span and its rate is the same at 40
 MS/s, at 5 MS/s and after an idle clock (the ramp's block note).
 
@@ -241,3 +241,53 @@ Cause: the table was planned for the schematic's overshoot of about 0.1 V.
 
 Fix: the table runs from -0.9 V (the top conversion passes every level from its preset up), and t0 is taken at
 -0.9 V.
+
+18. At ss_cold the DAC drove the previous code, and the top of the range ran out of time
+-----------------------------------------------------------------------------------------
+
+Seen: the steps bench (a staircase from +0.49 V down, then full-scale levels of alternating sign), on the drawn core
+as it stood, at ss_cold under its five mismatch samples: in 10 to 19 phases a run the detector output was still
+high when the preset ended, the staircase missed by up to 2.44 LSB and the full-scale steps by 5.2 to 7.8 LSB
+(-0.30 V right after +0.49 V converted to 40, ideal 50.7). Stage 1's crossing latch for +0.49 V came 0.64 ns after
+the clock edge that ends its phase 2, so stage 2 sampled a ramping output. The nominal ss_cold run stopped at
+"timestep too small" in a bootstrapped switch's isolation diode at 427 ns.
+
+Cause: the DAC switched with p2, while every comparator still held the previous conversion's decision until its
+new one resolved 1 to 1.8 ns later. After a high code and a low one the summing node went far positive and the
+detector fired; at ss_cold its pulse outlasted the 3.3 ns preset. That preset was itself the lost time at the end of
+phase 2, and it could not simply be cut: the next stage starts tracking during it, and its boot capacitor, its
+isolated well and its top plates draw charge from this stage's rail-preset outputs for about a nanosecond (up to
+1 mA on outn). A preset that ends before that charge has flowed starts the ramp fast and unevenly, and the lowest
+residues, which cross about 1 ns after the preset, overshoot.
+
+Fix, in the phase generator and two switches of the core:
+
+- The DAC switches on p2d, which rises when the first preset unit does (0.95 ns after p2 at tt, 1.3 ns at
+  ss_cold) and falls with p2. Before p2d the plates float and Cf alone drives the summing nodes away from a
+  crossing, so the detector never sees the previous code. A comparator that has not decided by p2d is one near
+  its threshold, where either bit leaves the summing node short of a crossing.
+- The preset ends about 0.6 ns (tt) to 0.85 ns (ss_cold) after p2d: 1.55 / 2.18 / 1.25 ns after p2 at tt / ss_cold
+  / ff_hot in the phase generator's bench, against 2.14 / 3.06 / 1.71.
+- The next stage tracks earlier (p2 ends 0.55 ns after its clock edge at tt, p1 rises 0.5 ns after p2 falls), the
+  preset switches are twice as wide and the summing-node switches three times (12u), so the next stage's charge
+  has flowed before the ramp starts.
+- p1 falls, p2 and the strobe rise, and the crossing latch sets faster (wider drivers), and the unused ren gate is
+  gone.
+
+On the steps bench at ss_cold the stage-1 timeline for the latest crossing (+0.49 V right after -0.4475 V) is now
+1.36 ns from the clock edge to p2 (1.74 before), a 2.56 ns preset (3.30), 8.44 ns of ramp at 0.169 V/ns and 0.40 ns
+from zc to the latch (0.60), so its latch comes 0.25 ns after the phase end while the ramp has stopped 0.15 ns
+before it. The staircase's own top level latches 0.55 ns before the phase end (0.46 ns after it before the change). No phase holds a stale detector output at any corner, and the staircase
+from +0.49 V holds (1.56 LSB at ss_cold).
+
+Open: the full-scale steps still miss at ss_cold (3.44 LSB). -0.49 V right after +0.49 V puts stage 1's residue
+at -0.46 V, which crosses about 1 ns after the preset, while the next stage's charge is still leaving the outputs
+and they accelerate; its residue lands about 40 mV high. The attempts, each on the steps bench at ss_cold
+(working-tree runs of ``signoff sim`` with the change named, times in the converter): the preset ending 0.57 ns
+after p2d, 6.8 LSB, with the next stage's charge still flowing into the ramp; 0.77 ns after p2d, 5.7 LSB; 0.99 ns
+after p2d, 4.7 LSB, at the price of 0.4 ns of crossing time; summing-node switches at 12u, 4.2 LSB; faster p1,
+p2, strobe and latch, 5.1 LSB (the ramp starts earlier, so more of the next stage's charge is left); preset
+switches twice as wide, 4.1 LSB; with those, the preset 0.86 ns after p2d in the phase generator's bench, 3.4 LSB
+(kept), and 0.91 ns, 2.9 LSB, where the latest latch comes 0.46 ns after the phase end. The row stays in
+signoff/pending; the levers left are a next stage that draws its charge sooner (its track start, its boot
+capacitor's bottom-plate switch, its well) and the ramp's start itself (its note).

@@ -42,14 +42,13 @@ Serious findings
        (b) The DAC still holds the previous code when phase 2 starts; a near-Nyquist input flipping D1 from +3
        to -3 makes the detector read "crossed" at the end of the preset.
      - serious
-     - The crossing latch is level-sensitive and reset-dominant (ren = armed and not crossed): a stage that has
-       already crossed keeps its preset. The preset lasts past the comparator decision, the DAC settling and
-       the detector's recovery.
-     - The cases bench: +-130 % of full scale with steps back into range, run by ``make cases``; at tt every
-       over-range input saturates (0 or 255) and every step back converts (design notes, section "Over-range
-       cases"). The corners are not run for it yet. The 64-sample sine bench (D1 flips every sample) exists as
-       ``make sine64`` and has not been run to its end yet. The preset was lengthened after the staircase missed
-       at ss_cold for this reason (design notes, section 5).
+     - The crossing latch is level-sensitive and reset-dominant: a stage that has already crossed keeps its
+       preset. The DAC switches only on p2d, which rises after the comparators have decided, so the detector
+       never sees the previous code; the preset ends 0.6 to 0.85 ns after p2d (design notes, note 18).
+     - The steps bench: full-scale levels of alternating sign, rows full_scale_steps and stale_crossing at every
+       corner and under five mismatch samples at ss_cold; no stale detector output, and the codes miss at
+       ss_cold (signoff/pending). The cases bench (+-130 % of full scale with steps back into range) by
+       ``make cases`` at tt only. The 64-sample sine (D1 flips every sample) in the sign-off run at tt.
    * - R4
      - Stage 3 drove only the flash (0.18 pF): its ramp ran 4x faster with about 0.5 V overshoot, the flash read
        F = 3 for every residue, ENOB at most 7.0.
@@ -174,3 +173,22 @@ with no part in it. These are the findings and what covers them now.
   committed record.
 - F10: every comparator output carries the logic's input load in the converter bench, and the residue bench loads
   stage 2 with stage 3's input network (bootstrapped switches, array and six comparator inputs).
+
+Findings at the slow corner
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S4
+     - ss_cold: the top residue was sampled still ramping, and after full-scale steps the previous code's
+       detector pulse outlasted the preset.
+     - serious
+     - DAC on p2d after the decisions; shorter preset; the next stage tracks earlier.
+     - Steps bench rows; full-scale steps still missed at ss_cold.

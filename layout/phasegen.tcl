@@ -91,48 +91,48 @@ proc draw_phasegen {} {
     # clock and crossing delays, p1e, p1b, p1
     set n1 {
         {tap}
-        {XMXN ckr ck vss 0.5 0.13 1} {XMZN zr zcp vss 0.5 0.13 1} {XMZ2N zd zdb vss 1 0.13 1}
-        {XME1N p1e ckbd vss 4 0.13 1} {XME2N p1e zd vss 4 0.13 1} {XMAN p1n p1e vss 1 0.13 1}
-        {XMBN p1b p1e vss 4 0.13 2} {XMDN p1 p1n vss 6 0.13 2} {XMGN p1off p1 vss 0.8 0.13 1}
+        {XMXN ckr ck vss 1 0.13 1} {XMZN zr zcp vss 0.5 0.13 1} {XMZ2N zd zdb vss 1 0.13 1}
+        {XME1N p1e ckbd vss 4 0.13 1} {XME2N p1e zd vss 4 0.13 1} {XMAN p1n p1e vss 4 0.13 1}
+        {XMBN p1b p1e vss 4 0.13 2} {XMDN p1 p1n vss 10 0.13 2} {XMGN p1off p1 vss 1 0.13 1}
         {tap}
     }
     set p1 {
         {tap}
         {XMXP ckbd ck vdd 3 0.13 1} {XMZP zdb zcp vdd 0.5 0.13 1} {XMZ2P zd zdb vdd 2 0.13 1}
-        {XME1P e1 ckbd vdd 1.5 0.13 1} {XME2P p1e zd e1 1.5 0.13 1} {XMAP p1n p1e vdd 1.5 0.13 1}
-        {XMBP p1b p1e vdd 6 0.13 2} {XMDP p1 p1n vdd 10 0.13 2} {XMGP p1off p1 vdd 1.5 0.13 1}
+        {XME1P e1 ckbd vdd 1.5 0.13 1} {XME2P p1e zd e1 1.5 0.13 1} {XMAP p1n p1e vdd 4 0.13 1}
+        {XMBP p1b p1e vdd 6 0.13 2} {XMDP p1 p1n vdd 14 0.13 2} {XMGP p1off p1 vdd 2 0.13 1}
         {tap}
     }
 
     # p2 NAND, p2 and stbb drivers, pre delay
     set n2 {
         {tap}
-        {XMN1N p2n ckbd n1 2 0.13 1} {XMN2N n1 p1off vss 2 0.13 1} {XMPN p2 p2n vss 8 0.13 4}
-        {XMMN stb p2n vss 1 0.13 1} {XMSN stbb stb vss 3 0.13 2} {XMU1N pa p2n vss 1 0.13 1}
-        {XMV1N pu pa vss 0.5 0.13 1} {XMU2N pc pu vss 1 0.13 1} {XMV2N pre pc vss 1.5 0.13 1}
+        {XMN1N p2n ckbd n1 4 0.13 1} {XMN2N n1 p1off vss 4 0.13 1} {XMPN p2 p2n vss 8 0.13 4}
+        {XMMN stb p2n vss 2 0.13 1} {XMSN stbb stb vss 3 0.13 2} {XMU1N pa p2n vss 4 0.13 1}
+        {XMV1N pu pa vss 2 0.13 1} {XMU2N pc pu vss 1 0.13 1} {XMV2N pre pc vss 1.5 0.13 1}
         {tap}
     }
     set p2 {
         {tap}
-        {XMN1P p2n ckbd vdd 2 0.13 1} {XMN2P p2n p1off vdd 1 0.13 1} {XMPP p2 p2n vdd 12 0.13 4}
-        {XMMP stb p2n vdd 1.5 0.13 1} {XMSP stbb stb vdd 4 0.13 2} {XMU1P ra p2n vdd 4 0.13 1}
-        {XMV1P pu pa vdd 3 0.13 1} {XMU2P rc pu vdd 4 0.13 1} {XMV2P pre pc vdd 6 0.13 1}
+        {XMN1P p2n ckbd vdd 4 0.13 1} {XMN2P p2n p1off vdd 1 0.13 1} {XMPP p2 p2n vdd 12 0.13 4}
+        {XMMP stb p2n vdd 3 0.13 1} {XMSP stbb stb vdd 4 0.13 2} {XMU1P ra p2n vdd 4 0.13 1}
+        {XMV1P pu pa vdd 12 0.13 1} {XMU2P rc pu vdd 4 0.13 1} {XMV2P pre pc vdd 6 0.13 1}
         {tap}
     }
 
-    # crossing latch, ren and zen
+    # crossing latch, DAC enable and zen
     set n3 {
         {tap}
-        {XMQ1N xd pre vss 0.5 0.13 1} {XMQ2N xd qb vss 0.5 0.13 1} {XMB1N qb zc vss 1 0.13 1}
-        {XMB2N qb xd vss 1 0.13 1} {XMR1N ren pre vss 0.5 0.13 1} {XMR2N ren xd vss 0.5 0.13 1}
-        {XMR3N ren zc vss 1 0.13 1} {XMZE1N zen p2n vss 1 0.13 1} {XMZE2N zen xd vss 1 0.13 1}
+        {XMQ1N xd pre vss 0.5 0.13 1} {XMQ2N xd qb vss 0.5 0.13 1} {XMB1N qb zc vss 2 0.13 1}
+        {XMB2N qb xd vss 1 0.13 1} {XMDAN p2d pu vss 6 0.13 2}
+        {XMZE1N zen p2n vss 1 0.13 1} {XMZE2N zen xd vss 1 0.13 1}
         {tap}
     }
     set p3 {
         {tap}
-        {XMQ1P q1 pre vdd 4 0.13 1} {XMQ2P xd qb q1 4 0.13 1} {XMB1P b1 zc vdd 2 0.13 1}
-        {XMB2P qb xd b1 2 0.13 1} {XMR1P r3 pre vdd 2 0.13 1} {XMR2P r4 xd r3 2 0.13 1}
-        {XMR3P ren zc r4 2 0.13 1} {XMZE1P e2 p2n vdd 3 0.13 1} {XMZE2P zen xd e2 3 0.13 1}
+        {XMQ1P q1 pre vdd 8 0.13 1} {XMQ2P xd qb q1 8 0.13 1} {XMB1P b1 zc vdd 2 0.13 1}
+        {XMB2P qb xd b1 2 0.13 1} {XMDAP p2d pu vdd 12 0.13 2}
+        {XMZE1P e2 p2n vdd 3 0.13 1} {XMZE2P zen xd e2 3 0.13 1}
         {tap}
     }
 
@@ -146,7 +146,7 @@ proc draw_phasegen {} {
 
     # The far ends of the resistors have a single track each, so they are given spines as if they were
     # ports, and their labels are taken off again.
-    set ports {vdd vss ck zc zcp p1 p1b p1e p2 pre stbb ren zen xd}
+    set ports {vdd vss ck zc zcp p1 p1b p1e p2 pre stbb p2d zen xd}
     set ends {ckr zr ra rc}
     set B [lay::finish [concat $ports $ends]]
     set sx [dict get $B portx]
@@ -159,7 +159,7 @@ proc draw_phasegen {} {
     set y 0.5
     set heads {}
     set ytall 0
-    foreach {inst l low high} {XRU1 22 ra pa XRU2 22 rc pc XRX 7 ckr ckbd XRZ 4 zr zdb} {
+    foreach {inst l low high} {XRU1 14 ra pa XRU2 11 rc pc XRX 4.5 ckr ckbd XRZ 4 zr zdb} {
         set def [phasegen_resdef $l]
         set yc [expr {$y + $l / 2.0 + 1.0}]
         lay::place $def $inst $x $yc

@@ -33,7 +33,7 @@ proc draw_ramp {} {
         {XMNRC vbn vbnc xnr 4 0.25 1} {XMNB1 vbnc vbnc snb 4 0.25 1} {XMNB2 snb vbnc vss 0.7 0.3 1}
         {XMNXS vbpc vdd vss 0.15 4 1} {XMNS yn zcb xn 10 0.13 2} {XMNE wn zen yn 10 0.13 2}
         {tap}
-        {XMNC outn vbnc wn 24 0.25 2} {XMPRE outp pre vss 8 0.13 2} {XMPIN preb pre vss 2 0.13 1}
+        {XMNC outn vbnc wn 24 0.25 2} {XMPRE outp pre vss 16 0.13 4} {XMPIN preb pre vss 4 0.13 2}
         {XMZIN zenb zen vss 2 0.13 1}
         {tap}
     }
@@ -44,7 +44,7 @@ proc draw_ramp {} {
         {XMPRC ibias vbpc xr 6.6 0.13 1} {XMPXC vbn vbpc xx 6.6 0.13 1} {XMPB1 vbpc vbpc spb 6.6 0.13 1}
         {XMPB2 spb vbpc vdd 1.8 0.3 1} {XMPS yp zc xp 20 0.13 4} {XMPE wp zenb yp 20 0.13 4}
         {tap}
-        {XMPC outp vbpc wp 40 0.13 4} {XMPREP outn preb vdd 20 0.13 4} {XMPIP preb pre vdd 4 0.13 2}
+        {XMPC outp vbpc wp 40 0.13 4} {XMPREP outn preb vdd 40 0.13 8} {XMPIP preb pre vdd 8 0.13 4}
         {XMZIP zenb zen vdd 4 0.13 2}
         {tap}
     }

@@ -44,14 +44,14 @@ proc draw_stage_core {} {
     set rows {
         {
             {bootsw xbsp 0 {vdd vss inp p1 h1p h2p h3p h4p h5p h6p bfp} 0}
-            {dacsw xdac 0 {vdd vss p1 p2 t1 t2 t3 t4 t5 t6 vrefp vrefn h1p h2p h3p h4p h5p h6p boffp h1n h2n h3n h4n h5n h6n boffn} XD}
+            {dacsw xdac 0 {vdd vss p1 p2d t1 t2 t3 t4 t5 t6 vrefp vrefn h1p h2p h3p h4p h5p h6p boffp h1n h2n h3n h4n h5n h6n boffn} XD}
             {bootsw xbsn 0 {vdd vss inn p1 h1n h2n h3n h4n h5n h6n bfn}}
         }
         {
             {capdac xcap 0 {vss vxp h1p h2p h3p h4p h5p h6p bfp boffp vxn h1n h2n h3n h4n h5n h6n bfn boffn} XC}
         }
         {
-            {phasegen xpg 1 {vdd vss ck zc zcp p1 p1b p1e p2 pre stbb ren zen xd} 0}
+            {phasegen xpg 1 {vdd vss ck zc zcp p1 p1b p1e p2 pre stbb p2d zen xd} 0}
             {topsw xtop 1 {vss vrefn vxp vxn p1e} XT}
             {zcd xzcd 1 {vdd vss vxp vxn zen ibz zc zcb} XZ}
             {ramp xramp 1 {vdd vss outp outn ibr pre zen zc zcb}}

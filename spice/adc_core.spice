@@ -13,7 +13,7 @@ xs2 vdd vss o1p o1n o2p o2n vrefp vrefn ib2 ib5 ckb xd1 xd2 tp1 tp3 tp5 tn1 tn3 
 xs3 vdd vss o2p o2n o3p o3n vrefp vrefn ib3 ib6 ck xd2 xd3 tp1 tp3 tp5 tn1 tn3 tn5 t3_1 t3_2 t3_3 t3_4 t3_5 t3_6 stage
 
 * flash on the phases of a fourth stage, which has no ramp, so its own crossing input is tied low
-xpg4 vdd vss ckb vss xd3 fp1 fp1b fp1e fp2 fpre fstbb fren fzen fxd phasegen
+xpg4 vdd vss ckb vss xd3 fp1 fp1b fp1e fp2 fpre fstbb fp2d fzen fxd phasegen
 xf1 vdd vss o3p o3n tn4 tp4 vrefn fp1 fp1b fp1e fstbb f1 bdc
 xf2 vdd vss o3p o3n t0 t0 vrefn fp1 fp1b fp1e fstbb f2 bdc
 xf3 vdd vss o3p o3n tp4 tn4 vrefn fp1 fp1b fp1e fstbb f3 bdc

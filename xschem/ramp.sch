@@ -140,25 +140,25 @@ C {lab_pin.sym} 540 660 0 0 {name=l82 lab=vss}
 C {lab_pin.sym} 540 630 0 0 {name=l83 lab=outn}
 C {lab_pin.sym} 540 690 0 0 {name=l84 lab=wn}
 T {MNC: N cascode, L 0.25u for output resistance} 560 600 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 660 0 0 {name=MPRE l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 660 0 0 {name=MPRE l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 660 0 1 {name=l85 lab=pre}
 C {lab_pin.sym} 800 660 0 0 {name=l86 lab=vss}
 C {lab_pin.sym} 800 630 0 0 {name=l87 lab=outp}
 C {lab_pin.sym} 800 690 0 0 {name=l88 lab=vss}
-T {MPRE: preset outp to vss; in the window it also sinks the source current, about 10 mV off the rail} 820 600 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 660 0 0 {name=MPREP l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPRE: preset outp to vss; 16u: it also sinks the source current, and the next stage's plates when it starts tracking, which must be gone before the ramp starts} 820 600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 660 0 0 {name=MPREP l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 660 0 1 {name=l89 lab=preb}
 C {lab_pin.sym} 1060 660 0 0 {name=l90 lab=vdd}
 C {lab_pin.sym} 1060 630 0 0 {name=l91 lab=vdd}
 C {lab_pin.sym} 1060 690 0 0 {name=l92 lab=outn}
-T {MPREP: preset outn to vdd} 1080 600 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 660 0 0 {name=MPIP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPREP: preset outn to vdd; 40u: the next stage's boot capacitor and well charge from outn when it starts tracking} 1080 600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 660 0 0 {name=MPIP l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 660 0 1 {name=l93 lab=pre}
 C {lab_pin.sym} 1320 660 0 0 {name=l94 lab=vdd}
 C {lab_pin.sym} 1320 630 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} 1320 690 0 0 {name=l96 lab=preb}
 T {MPIP: pre inverter for MPREP} 1340 600 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MPIN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MPIN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 880 0 1 {name=l97 lab=pre}
 C {lab_pin.sym} 20 880 0 0 {name=l98 lab=vss}
 C {lab_pin.sym} 20 850 0 0 {name=l99 lab=preb}

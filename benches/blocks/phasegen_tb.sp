@@ -31,20 +31,20 @@ xza zca zas zena vddc 0 sg13g2_and2_1
 vzb zbs 0 pulse(0 {vdd} {tper+6n} 100p 100p 6n {tper})
 xzb zcb zbs zenb vddc 0 sg13g2_and2_1
 
-xpa vdda 0 ck zca 0 p1a p1ba p1ea p2a prea stbba rena zena xda phasegen
-xpb vddb 0 ckb zcb xda p1b p1bb p1eb p2b preb stbbb renb zenb xdb phasegen
+xpa vdda 0 ck zca 0 p1a p1ba p1ea p2a prea stbba p2da zena xda phasegen
+xpb vddb 0 ckb zcb xda p1b p1bb p1eb p2b preb stbbb p2db zenb xdb phasegen
 
 * loads of one stage, gates and wire: p1 and p1b two bootstrapped switches and six comparators' input and tap
 * switches; p1e the summing-node switches and six comparator top switches; p2 the DAC switch logic and Cf
-* switches; stbb six StrongARM tails and resets; pre the ramp presets; ren, zen the ramp and detector; xd the
-* next stage's zcp and a probe
+* switches; p2d the DAC switch logic and the strap to it; stbb six StrongARM tails and resets; pre the ramp presets;
+* zen the ramp and detector; xd the next stage's zcp and a probe
 cp1a p1a 0 90f
 cp1ba p1ba 0 90f
 cp1ea p1ea 0 40f
 cp2a p2a 0 100f
 cstba stbba 0 70f
 cprea prea 0 20f
-crena rena 0 15f
+cp2da p2da 0 100f
 czena zena 0 15f
 cxda xda 0 10f
 cp1b p1b 0 90f
@@ -53,7 +53,7 @@ cp1eb p1eb 0 40f
 cp2b p2b 0 100f
 cstbb stbbb 0 70f
 cpreb preb 0 20f
-crenb renb 0 15f
+cp2db p2db 0 100f
 czenb zenb 0 15f
 cxdb xdb 0 10f
 
@@ -61,12 +61,12 @@ cxdb xdb 0 10f
 .options klu
 .control
 set num_threads=1
-save ck ckb zca xda p1a p1ba p1ea p2a prea stbba rena p1b p1eb p2b i(vdda) i(vddb)
+save ck ckb zca xda p1a p1ba p1ea p2a p2da prea stbba p1b p1eb p2b i(vdda) i(vddb)
 tran 10p 102n
 let h = vsup/2
 
 * edge times; each starts at -1, which a failed measurement keeps
-foreach t tckf tp1ef tp1f tp1br tp2r tstbf tpref tckr tp2f tstbr tprer tp1er tp1r tp1bf tzcr trenf txdr tp1ebf1 tckbf1 tp2br1 tckbr1 tp1ebr1 tp2af2 tp1ebf2 tp2af3 tp1ebf3
+foreach t tckf tp1ef tp1f tp1br tp2r tp2dr tstbf tpref tckr tp2f tp2df tstbr tprer tp1er tp1r tp1bf tzcr txdr3 txdr tp1ebf1 tckbf1 tp2br1 tckbr1 tp1ebr1 tp2af2 tp1ebf2 tp2af3 tp1ebf3
   let $t = -1
 end
 
@@ -76,19 +76,21 @@ meas tran tp1ef when v(p1ea)=h fall=1 td=60n
 meas tran tp1f when v(p1a)=h fall=1 td=60n
 meas tran tp1br when v(p1ba)=h rise=1 td=60n
 meas tran tp2r when v(p2a)=h rise=1 td=60n
+meas tran tp2dr when v(p2da)=h rise=1 td=60n
 meas tran tstbf when v(stbba)=h fall=1 td=60n
 meas tran tpref when v(prea)=h fall=1 td=60n
 meas tran tckr when v(ck)=h rise=1 td=70n
 meas tran tp2f when v(p2a)=h fall=1 td=70n
+meas tran tp2df when v(p2da)=h fall=1 td=70n
 meas tran tstbr when v(stbba)=h rise=1 td=70n
 meas tran tprer when v(prea)=h rise=1 td=70n
 meas tran tp1er when v(p1ea)=h rise=1 td=70n
 meas tran tp1r when v(p1a)=h rise=1 td=70n
 meas tran tp1bf when v(p1ba)=h fall=1 td=70n
 
-* stage A, cycle 3: crossing to ramp stop
+* stage A, cycle 3: crossing to the crossing latch
 meas tran tzcr when v(zca)=h rise=1 td=95n
-meas tran trenf when v(rena)=h fall=1 td=95n
+meas tran txdr3 when v(xda)=h rise=1 td=95n
 
 * stage B, cycle 1: A's early crossing ends B's track phase before B's clock edge at 50 ns
 meas tran txdr when v(xda)=h rise=1 td=40n
@@ -109,7 +111,7 @@ meas tran ia avg i(vdda) from=25n to=100n
 meas tran ib avg i(vddb) from=25n to=100n
 
 let failed_measures = 0
-foreach t tckf tp1ef tp1f tp1br tp2r tstbf tpref tckr tp2f tstbr tprer tp1er tp1r tp1bf tzcr trenf txdr tp1ebf1 tckbf1 tp2br1 tckbr1 tp1ebr1 tp2af2 tp1ebf2 tp2af3 tp1ebf3
+foreach t tckf tp1ef tp1f tp1br tp2r tp2dr tstbf tpref tckr tp2f tp2df tstbr tprer tp1er tp1r tp1bf tzcr txdr3 txdr tp1ebf1 tckbf1 tp2br1 tckbr1 tp1ebr1 tp2af2 tp1ebf2 tp2af3 tp1ebf3
   let failed_measures = failed_measures + ($t lt 0)
 end
 
@@ -121,12 +123,15 @@ let gap_p1_p2 = (tp2r - tp1f)*1e9
 let stbb_after_p2 = (tstbf - tp2r)*1e9
 let stbb_rise_after_p2 = (tstbr - tp2f)*1e9
 let pre_len = (tpref - tp2r)*1e9
+let p2d_after_p2 = (tp2dr - tp2r)*1e9
+let pre_after_p2d = (tpref - tp2dr)*1e9
+let p2d_fall_after_p2 = (tp2df - tp2f)*1e9
 let pre_rise_after_p2 = (tprer - tp2f)*1e9
 let phase2_ext = (tp2f - tckr)*1e9
 let gap_p2_p1e = (tp1er - tp2f)*1e9
 let gap_p2_p1 = (tp1r - tp2f)*1e9
 let gap_p2_p1b = (tp1bf - tp2f)*1e9
-let ren_stop = (trenf - tzcr)*1e9
+let xd_after_zc = (txdr3 - tzcr)*1e9
 let dz = (tp1ebf1 - txdr)*1e9
 let early_sample_lead = (tckbf1 - tp1ebf1)*1e9
 let early_p2_after_ck = (tp2br1 - tckbf1)*1e9
@@ -141,7 +146,8 @@ let idd_a = -ia*1e6
 let idd_b = -ib*1e6
 print failed_measures
 print sample_delay dz gap_p1_p2 p1_after_p1e p1b_after_p1 stbb_after_p2 stbb_rise_after_p2 pre_len pre_rise_after_p2
-print phase2_ext gap_p2_p1e gap_p2_p1 gap_p2_p1b next_sample_lead next_sample_lead_never next_sample_lead_late ren_stop
+print p2d_after_p2 pre_after_p2d p2d_fall_after_p2
+print phase2_ext gap_p2_p1e gap_p2_p1 gap_p2_p1b next_sample_lead next_sample_lead_never next_sample_lead_late xd_after_zc
 print early_sample_lead early_p2_after_ck early_p1e_rise_after_ck p1e_early_peak idd_a idd_b
 quit
 .endc

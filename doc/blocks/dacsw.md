@@ -8,6 +8,11 @@ Per half-unit j and side, a PMOS to vrefp and an NMOS to vrefn. While p2 is high
 vrefn, and hjn to vrefn if tj else to vrefp. All switches are off while p2 is low. The offset units are as before:
 boffp on vrefn in p1 (NMOS on p1) and on vrefp in p2 (PMOS on p2b), boffn mirrored (PMOS on p1b, NMOS on p2).
 
+In stage_core the cell's p2 pin is driven by the phase generator's p2d, which rises about 1 ns after the stage's p2
+(1.3 ns at ss_cold), once the comparators have decided, and falls with it. The plates float until then, so the array
+never carries the previous conversion's code (design notes, note 18). The figures below are against the cell's own
+p2 pin.
+
 ## Gate drive
 Per j, ten devices make the four switch gates:
 - gp = not tj, only in p2: an inverter whose NMOS source sits on p2b (MGPU, MGPD), plus MGPK, which holds gp high

@@ -12,15 +12,19 @@ switches sit between the main device and its cascode:
 |---|---|---|
 | zen | MPE (through the zenb inverter) / MNE | on from the start of phase 2 until the crossing latch sets |
 | zc / zcb | MPS / MNS | the fast stop, straight from the detector: zcb is its threshold stage, zc one inverter later |
-| pre | MPRE / MPREP | presets outp to vss and outn to vdd, through phase 1 and the first ~2.3 ns of phase 2 |
+| pre | MPRE / MPREP | presets outp to vss and outn to vdd, through phase 1 and the first 1.55 ns (tt) to 2.2 ns (ss_cold) of phase 2 |
 
-The current therefore flows only in phase 2, from its start to the crossing. For the first ~2.3 ns of phase 2 (the
-preset window, while the comparators decide and the DAC settles) it runs into the outputs and the preset devices
-sink it about 10 mV off the rails, which is the ramp's own starting voltage. The gate lines take the turn-on kick in
-that window and are settled when pre falls, so every ramp starts from the same state whatever the clock rate or the
-previous crossing time. At the crossing zc and zcb open the stop switches; the latch then drops zen, and when the
-detector is disabled zc returns low, but by then the enable switch beside the cascode has already isolated the
-output. With the clock stopped, only the bias branches draw current.
+The current therefore flows only in phase 2, from its start to the crossing. For the first 1.55 ns (tt) to 2.2 ns
+(ss_cold) of phase 2 (the preset window, while the comparators decide and the DAC settles) it runs into the outputs
+and the preset devices sink it near the rails, which is the ramp's own starting voltage. The next stage starts
+tracking in that window, and its boot capacitor, isolated well and top plates draw up to 1 mA from the outputs for
+about a nanosecond; the preset devices are sized to hold the outputs through it (design notes, note 18). The gate
+lines take the turn-on kick in that window and are settled when pre falls, so at tt and ff_hot every ramp starts
+from the same state whatever the clock rate or the previous crossing time. At ss_cold the ramp that follows an early
+crossing runs slower: the same +0.49 V input takes 7.6 to 8.4 ns from the preset's end to the detector, depending on
+the previous conversion (steps bench, note 18). At the crossing zc and zcb open the stop switches; the latch then
+drops zen, and when the detector is disabled zc returns low, but by then the enable switch beside the cascode has
+already isolated the output. With the clock stopped, only the bias branches draw current.
 
 Bias comes from the 20 uA sink on ibias. MPR is the P reference; MPX copies it into the N reference MNR, MPY into
 the N cascode bias stack and MNX out of the P cascode bias stack. Each reference has a replica of its output
@@ -43,7 +47,8 @@ The reasons are also beside each device in the schematic.
 | MPB2 / MNB2 | 1.8u/0.3u / 0.7u/0.3u | triode devices that set the main devices' drain voltages |
 | MNXS | 0.15u/4u, gate on vdd | about 1 uA start-up leak, see failure 5 |
 | MPS, MPE / MNS, MNE | 20u / 10u, L 0.13u | about 10 mV drop at 140 uA, 13 mV at 180 uA |
-| MPRE / MPREP | 8u / 20u | presets, as before |
+| MPRE / MPREP | 16u / 40u | hold the outputs near the rails while the next stage starts tracking and draws its charge from them; at 8u / 20u outn dipped 160 mV at ss_cold and took about 1 ns to recover |
+| MPIP / MPIN | 8u / 4u | preb for the wider MPREP |
 
 ## Measured
 benches/blocks/ramp_tb.sp runs the whole stage_core with the DAC code fixed at D = 0 (t1..t3 set) on its next stage's
@@ -129,8 +134,9 @@ D O O O R O O O X O O O D and the P row is D O O O Y O R O X O D O O O D, where 
 is MNX or MPX and Y is MPY. In the N row the output units' centroid is at the row's centre, with R and X either side
 of it; in the P row it lies 0.1 unit off the centre, because Y has no partner.
 MNO's units are 3.83u each (34.47u in nine units). The block
-is about 46 x 85 um. Extracted wiring capacitance (`signoff extract signoff/stage_core.toml ramp` on the final
-drawing) is 33.4 fF on outp and 28.3 fF on outn, and 25.7 / 30.6 / 25.1 fF on the bias nodes vbn, vbpc and vbnc.
+is about 49 x 85 um. Extracted wiring capacitance (`signoff extract signoff/stage_core.toml ramp` on the final
+drawing) is 38.2 fF on outp and 37.8 fF on outn, most of the rise from the wider preset devices, and 26.4 / 31.6 /
+25.9 fF on the bias nodes vbn, vbpc and vbnc.
 
 MNXS (0.15u / 4u) came out of the kit's generator with an S/D metal1 under the minimum area and a gate pad 0.15 um
 from it (M1.d, M1.b). lay::devdef draws it with a half-length gate pad and more metal1 on its S/D contacts (design

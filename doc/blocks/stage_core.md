@@ -23,7 +23,7 @@ stage_core stacks the blocks in three rows with the capacitor array in the middl
 
 Between two rows runs a channel with one metal3 track a net. A net that no block carries through from one channel to
 the other, and every port, gets a metal4 spine on the side of the core nearer its pins. Supplies and references have
-1 um tracks and spines. The core measures 343 x 283 um.
+1 um tracks and spines. The core measures 345 x 300 um.
 
 ## Matching
 - Array: six P and six N columns interleaved (P N P N P N from the left), each P column the mirror image of an N
@@ -51,11 +51,12 @@ before:
 
 | node | estimate | extracted | largest part |
 |---|---|---|---|
-| vxp / vxn (summing nodes) | 6 fF | 46.0 / 44.4 fF | to each other 12 fF; the detector's own 10 fF a side |
-| outp / outn | 15 fF | 79.2 / 73.4 fF | the ramp's own 33 / 28 fF, the Cf switches' 15 fF |
-| bfp / bfn (Cf bottom plates) | 2 fF | 84.3 / 91.0 fF | the array's Cf lines through it (25 fF), the tracks to both switches |
-| inp / inn | (comparators, in stage) | 61.9 / 51.9 fF | the input tracks to the bootstrapped switches |
+| vxp / vxn (summing nodes) | 6 fF | 48.9 / 47.2 fF | to each other 12 fF; the detector's own 10 fF a side; the top-plate switches' 6.5 fF |
+| outp / outn | 15 fF | 92.6 / 85.5 fF | the ramp's own 38 fF a side, the Cf switches' 15 fF |
+| bfp / bfn (Cf bottom plates) | 2 fF | 84.7 / 91.2 fF | the array's Cf lines through it (25 fF), the tracks to both switches |
+| inp / inn | (comparators, in stage) | 65.0 / 53.7 fF | the input tracks to the bootstrapped switches |
 | h1p .. h6p (bottom plates) | none | 46 .. 57 fF | the DAC switches' and bootstrapped switches' own 11 to 14 fF each |
+| p2 / p2d | (phase generator bench) | 84.8 / 160.4 fF | p2d runs from the phase generator above the array to the DAC switches below it |
 
 The summing nodes carry about 9 % of the array's capacitance (550 fF a side) in wiring. In the noise bench the
 detector, ramp,

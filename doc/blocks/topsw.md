@@ -9,12 +9,13 @@ offset. 2 MOSFETs.
 
 | device | size | why |
 |---|---|---|
-| MTP, MTN | 4u / 0.13u | ~440 ohm at Vgs = 0.85 V (kit DC sweep, 1750 ohm um at vrefn, run build/run/sampling_explore); tau 0.24 ns on the 0.54 pF summing node, settled within the 12 ns phase; small channel charge |
+| MTP, MTN | 12u / 0.13u, 3 fingers | ~150 ohm at Vgs = 0.85 V (kit DC sweep, 1750 ohm um at vrefn); the tops jump about 0.6 V above vrefn when the stage starts tracking a previous stage's rail preset, and at 4u they took about 3 ns back at ss_cold while the previous stage ramped (design notes, note 18) |
 
 No half-size dummies: the cell has no vdd and no p1e complement to drive them, and the pedestal is common mode.
 
 ## Measured (deck `benches/blocks/sampling_tb.sp`, the whole sampling path of both sides, five conversions)
-Pedestal: the summing node just after p1e falls (12.1 ns, before p1 falls), against vrefn.
+Pedestal: the summing node just after p1e falls (12.1 ns, before p1 falls), against vrefn. These figures are from
+the 4u switches; at 12u the pedestal is about three times larger and still common mode (not rerun).
 | figure | tt (build/run/sampling_tt) | ss_cold (build/run/sampling_ss_cold) | ff_hot (build/run/sampling_ff_hot) |
 |---|---|---|---|
 | pedestal, five inputs from -0.95 to +0.95 V differential | -7.95 to -8.04 mV, P and N within 0.1 mV | -6.8 mV | -9.7 mV |
