@@ -10,12 +10,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import (MeasureError, crossing_margins, least, read_columns, read_figures, run_post,  # noqa: E402
                      phase2_timeline, stale_crossings, static_errors)
+from staircase_post import CLOCK, STAGES, T0, TPER  # noqa: E402
 
-T0, TPER, HIGH, SWING = 50e-9, 25e-9, 16, 10  # as in gen_inputs.py
-CLOCK = "v(clk)"
-STAGES = ((1, "v(xadc.xd1)", "v(xadc.xs1.xcore.p2)", True),
-          (2, "v(xadc.xd2)", "v(xadc.xs2.xcore.p2)", False),
-          (3, "v(xadc.xd3)", "v(xadc.xs3.xcore.p2)", True))
+HIGH, SWING = 16, 10  # as in gen_inputs.py
 
 
 def figures(folder, log):

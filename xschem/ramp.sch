@@ -157,13 +157,13 @@ C {lab_pin.sym} 1280 660 0 1 {name=l93 lab=pre}
 C {lab_pin.sym} 1320 660 0 0 {name=l94 lab=vdd}
 C {lab_pin.sym} 1320 630 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} 1320 690 0 0 {name=l96 lab=preb}
-T {MPIP: pre inverter for MPREP} 1340 600 0 0 0.15 0.15 {}
+T {MPIP: pre inverter for MPREP; 8u for its 40u gate, so outn is let go soon after outp} 1340 600 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MPIN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 880 0 1 {name=l97 lab=pre}
 C {lab_pin.sym} 20 880 0 0 {name=l98 lab=vss}
 C {lab_pin.sym} 20 850 0 0 {name=l99 lab=preb}
 C {lab_pin.sym} 20 910 0 0 {name=l100 lab=vss}
-T {MPIN: pre inverter pull-down} 40 820 0 0 0.15 0.15 {}
+T {MPIN: pre inverter pull-down, half of MPIP} 40 820 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 880 0 0 {name=MZIP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 880 0 1 {name=l101 lab=zen}
 C {lab_pin.sym} 280 880 0 0 {name=l102 lab=vdd}
