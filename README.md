@@ -51,7 +51,10 @@ Every figure names its run and whether it comes from the schematic, an extracted
 drawn, and every row below that holds a stage is judged on its extraction (with the drawn blocks of the flash's
 phase generator and the dummy stage input extracted too); the comparators, clock buffer, bias and ladder are still
 schematics. The model (doc/model.rst) takes its parameters from block runs on the same netlists at the run's corner
-and mismatch sample.
+and mismatch sample. The transistor rows hold for the sources of the project's converter bench
+(benches/converter.inc): each input leg driven through 50 ohm around 0.6 V, vrefp, vrefn and vcm each through 20 ohm
+and 1 nH, ibias with 20 uA (1 Mohm and 1 pF beside it), the clock through 50 ohm with 100 ps edges, the supply
+through 0.2 ohm, and 3 fF on every comparator output.
 
 Run: `bash .ci/run` on a clean clone of the commit "Model: real-number model of the converter from block runs at
 each corner, model and sine64 benches, offset-unit fault" (2026-12-20, an empty HOME, this project's 8-core
