@@ -7,20 +7,21 @@
 .param vcm=0.6
 .param step=0.95/15
 
-* power-up from all-zero nodes (uic, no operating point), two cycles of warm-up; the supply is the die's rail
-* through 0.2 ohm onto the macro's own decoupling
-vsup vdds 0 pwl(0 0 1n {vdd})
+* power-up from all-zero nodes (uic, no operating point), every source ramped over 3 ns (design notes, 'A 1 ns
+* power-up stopped the residue run at ff_hot'), two cycles of warm-up; the supply is the die's rail through 0.2 ohm
+* onto the macro's own decoupling
+vsup vdds 0 pwl(0 0 3n {vdd})
 rsup vdds vdd 0.2
-vrp vrps 0 pwl(0 0 1n 0.85)
+vrp vrps 0 pwl(0 0 3n 0.85)
 rrp vrps vrpl 20
 lrp vrpl vrefp 1n
-vrn vrns 0 pwl(0 0 1n 0.35)
+vrn vrns 0 pwl(0 0 3n 0.35)
 rrn vrns vrnl 20
 lrn vrnl vrefn 1n
-vcms vcmss 0 pwl(0 0 1n {vcm})
+vcms vcmss 0 pwl(0 0 3n {vcm})
 rcm vcmss vcml 20
 lcm vcml vcm 1n
-iib 0 ibias pwl(0 0 1n 20u)
+iib 0 ibias pwl(0 0 3n 20u)
 rib ibias 0 1meg
 cib ibias 0 1p
 * clock from the deck's own source vclk on clks, through 50 ohm; stage 1 tracks while clk is high and samples on

@@ -10,16 +10,16 @@
 .param tper=25n
 .param vcm=0.6
 
-* power-up from all-zero nodes as in the staircase bench
-vsup vdds 0 pwl(0 0 1n {vdd})
+* power-up from all-zero nodes as in the converter bench
+vsup vdds 0 pwl(0 0 3n {vdd})
 rsup vdds vdd 0.2
-vrp vrps 0 pwl(0 0 1n 0.85)
+vrp vrps 0 pwl(0 0 3n 0.85)
 rrp vrps vrpl 20
 lrp vrpl vrefp 1n
-vrn vrns 0 pwl(0 0 1n 0.35)
+vrn vrns 0 pwl(0 0 3n 0.35)
 rrn vrns vrnl 20
 lrn vrnl vrefn 1n
-iib 0 ibias pwl(0 0 1n 20u)
+iib 0 ibias pwl(0 0 3n 20u)
 rib ibias 0 1meg
 cib ibias 0 1p
 vclk clks 0 pulse(0 {vdd} 0 100p 100p {tper/2-100p} {tper})

@@ -291,3 +291,20 @@ switches twice as wide, 4.1 LSB; with those, the preset 0.86 ns after p2d in the
 (kept), and 0.91 ns, 2.9 LSB, where the latest latch comes 0.46 ns after the phase end. The row stays in
 signoff/pending; the levers left are a next stage that draws its charge sooner (its track start, its boot
 capacitor's bottom-plate switch, its well) and the ramp's start itself (its note).
+
+19. A 1 ns power-up stopped the residue run at ff_hot
+-----------------------------------------------------
+
+Seen: in a clean-clone CI run of the commit that dropped the pending row of the staircase from +0.49 V under
+mismatch, the residue bench at ff_hot stopped at 0.91 ns, "timestep too small" in the isolated-well diode of stage
+1's bootstrapped switch (xs1.xcore.xiso0), so the row had no ff_hot figure. The CI run before it, on a tree with
+the same circuit, had run the same deck to the end.
+
+Cause: the decks ramped every source from zero in 1 ns, and near the top of that ramp the diode's step hit
+ngspice's least timestep. Whether it did turned on the order of the wiring capacitors in the drawn core's
+extraction, which Magic writes differently from run to run: of five orders of the same netlist, run to 3 ns by
+hand, four stopped at 0.91 ns and one ran on.
+
+Fix: the converter, residue and core decks ramp their sources over 3 ns (all five orders ran past 10 ns that way,
+and over 5 ns too), and the own extraction writes the capacitors sorted by their nets and value, so two runs of
+``make layout`` give the same netlist.

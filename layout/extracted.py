@@ -89,6 +89,18 @@ def main(magic, gds, schematic, cell, out):
 
     lines = lines[:head + 1] + [renamed(line) for line in lines[head + 1:]]
 
+    # Magic names and orders the wiring capacitors differently from run to run, which moves a simulation's
+    # timesteps; they are written sorted by their nets and value, numbered in that order
+    caps = sorted((line for line in lines[head + 1:] if re.match(r"^C\S*\s", line)),
+                  key=lambda line: (sorted(line.split()[1:3]), line.split()[1:]))
+    first = next((k for k, line in enumerate(lines) if re.match(r"^C\S*\s", line)), None)
+    if first is not None:
+        rest = [line for line in lines[head + 1:] if not re.match(r"^C\S*\s", line)]
+        body = [line for line in rest if not line.lower().startswith(".ends")]
+        ends = [line for line in rest if line.lower().startswith(".ends")]
+        numbered = [" ".join([f"C{k}"] + line.split()[1:]) for k, line in enumerate(caps)]
+        lines = lines[:head + 1] + body + numbered + ends
+
     bodies = sorted({line.split()[4] for line in lines if re.match(r"^X\S*\s", line) and " sg13_lv_nmos " in line}
                     - {"vss"})
     found = rings(gds)
