@@ -149,3 +149,15 @@ and 323 CPU-minutes on this 8-core machine. The sign-off command started the 64-
 staircase and the model runs, so its single run of about 50 CPU-minutes set the wall time; the offset-unit fault's
 15 model runs took another 10 minutes. On a 2-core machine this run would take well over CI's two hours, so the
 budget is missed (signoff/pending, cpu_budget).
+
+The steps bench
+---------------
+
+The steps bench (a staircase from +0.49 V and ten full-scale levels of alternating sign on the whole converter,
+768 ns, 30.7 simulated cycles) runs eight times in the sign-off: three corners and five mismatch samples at ss_cold.
+In the clean-clone CI run of the README's results table each run took 925 to 1,207 s of wall time, about
+150 CPU-minutes in all. That run took 4,456 s of wall time and 410 CPU-minutes on this 8-core machine
+(the planted-fault runs of an earlier CI run ran beside its first 16 minutes). The sign-off started
+the 64-sample sine 28 minutes in, after the staircase, residue and model runs and beside the steps bench; it ran 2,420 s, and the
+offset-unit fault's 15 model runs came after it, so these two set the wall time. The 200 CPU-minute budget is
+missed by more than before (signoff/pending, cpu_budget).

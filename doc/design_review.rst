@@ -46,8 +46,8 @@ Serious findings
        preset. The DAC switches only on p2d, which rises after the comparators have decided, so the detector
        never sees the previous code; the preset ends 0.6 to 0.85 ns after p2d (design notes, note 18).
      - The steps bench: full-scale levels of alternating sign, rows full_scale_steps and stale_crossing at every
-       corner and under five mismatch samples at ss_cold; no stale detector output, and the codes miss at
-       ss_cold (signoff/pending). The cases bench (+-130 % of full scale with steps back into range) by
+       corner and under five mismatch samples at ss_cold, in the CI run of the README's results table: no stale
+       detector output anywhere; the codes miss at ss_cold (signoff/pending). The cases bench (+-130 % of full scale with steps back into range) by
        ``make cases`` at tt only. The 64-sample sine (D1 flips every sample) in the sign-off run at tt.
    * - R4
      - Stage 3 drove only the flash (0.18 pF): its ramp ran 4x faster with about 0.5 V overshoot, the flash read

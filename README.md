@@ -56,41 +56,44 @@ and mismatch sample. The transistor rows hold for the sources of the project's c
 and 1 nH, ibias with 20 uA (1 Mohm and 1 pF beside it), the clock through 50 ohm with 100 ps edges, the supply
 through 0.2 ohm, and 3 fF on every comparator output.
 
-Run: `bash .ci/run` on a clean clone of the commit "Model: real-number model of the converter from block runs at
-each corner, model and sine64 benches, offset-unit fault" (2026-12-20, an empty HOME, this project's 8-core
-machine; 6,189 s of wall time, 323 CPU-minutes), last lines SIGNOFF FAIL for adc and SIGNOFF OPEN for stage_core.
-adc failed on one item alone: the planted offset-unit fault, which the sign-off command can't count as caught while
-the ENOB row fails without it; it is now on signoff/pending (adc:faults:offset_unit_size), and no full CI ran after. The model rows marked (*) come from
-the two commits after it, whose comparator block run drives stage 1's input common mode (it floated in the CI run's
-deck, and its search range was too narrow for one ss_cold sample): `signoff run signoff/adc.toml --only =spec
---items=enob` on that tree. The model half of the 64-sample sine, rerun by hand on that tree's tt parameters (from
-`make linearity`) against the CI run's transistor codes, gives the same 47.99 dB.
+Run: `bash .ci/run` on a clean clone of the commit "Benches: sources ramp over 3 ns at power-up; the own extraction
+writes its capacitors in a fixed order" (2026-12-21, an empty HOME, this project's 8-core machine; 4,456 s of wall
+time, 410 CPU-minutes), last lines SIGNOFF OPEN for adc and for stage_core: every item that fails stands in
+signoff/pending. The rows marked (own) are the project's, on its steps bench: a second staircase of 16 levels from
++0.49 V down in 62.5 mV steps, which reaches the top of stage 1's redundancy range, and ten full-scale levels of
+alternating sign, one a conversion (+0.49, -0.49, +0.45, -0.40, +0.49, -0.30, +0.40, -0.49, +0.30, -0.45 V), each
+level applied 5 ns before its track phase starts.
 
 | row | limit | tt | ss_cold | ff_hot | 5 mismatch samples | status |
 |---|---|---|---|---|---|---|
-| staircase error after best-fit offset | <= 2 LSB | 0.70 | 1.66 | 0.55 | tt: 0.68 .. 0.90 | met (extracted core) |
-| best-fit offset, reported | - | +0.38 LSB | -1.44 LSB | +2.44 LSB | - | reported |
-| least crossing margin, every stage and conversion | >= 1.5 ns | 1.47 | -0.46 | 2.70 | tt: 1.40 .. 1.62 | missed: pending |
-| power, supply + references + bias, 40 MS/s | <= 2.5 mW | 2.25 | - | - | - | met (extracted core) |
-| stage-1 residue error after best-fit offset | <= 0.5 % | 0.471 | 2.207 | 0.500 | - | missed at ss_cold: pending |
-| input-referred noise at 105 C (.noise + kT/C) | <= 350 uV | 311 | 289 | 332 | - | met (extracted blocks and wiring) |
+| staircase error after best-fit offset (16 levels, -0.475 .. +0.475 V) | <= 2 LSB | 0.71 | 0.73 | 0.74 | tt: 0.48 .. 1.03 | met on these levels and on those from +0.49 V; missed at ss_cold after full-scale steps (two rows below): pending |
+| staircase from +0.49 V, error after best-fit offset (own) | <= 2 LSB | 0.00 | 1.56 | 0.50 | ss_cold: 0.56 .. 1.88 | met (extracted core) |
+| full-scale levels of alternating sign, error after best-fit offset (own) | <= 2 LSB | 0.30 | 3.44 | 0.70 | ss_cold: 2.54 .. 4.04 | missed at ss_cold: pending |
+| detector outputs still high when a preset ends, steps bench (own) | 0 | 0 | 0 | 0 | ss_cold: 0 in every sample | met (extracted core) |
+| best-fit offset, reported | - | +0.19 LSB | +0.38 LSB | +1.63 LSB | - | reported |
+| least crossing margin, every stage and conversion | >= 1.5 ns | 1.86 | 0.55 | 2.88 | tt: 1.78 .. 2.18 | missed at ss_cold: pending |
+| power, supply + references + bias, 40 MS/s | <= 2.5 mW | 2.30 | - | - | - | met (extracted core) |
+| stage-1 residue error after best-fit offset | <= 0.5 % | 0.323 | 0.743 | 0.416 | - | missed at ss_cold: pending |
+| input-referred noise at 105 C (.noise + kT/C) | <= 350 uV | 309 | 287 | 330 | - | met (extracted blocks and wiring) |
 | bootstrapped switch start-up | 1 .. 3 cycles | 2 | 2 | 2 | - | met (extracted switch) |
-| ENOB at 40 MS/s, near-Nyquist sine (*) | >= 7.3 bit | - | - | - | tt 7.59 .. 7.73, ss_cold 6.16 .. 7.03, ff_hot 7.66 .. 7.74 | missed at ss_cold: pending (model) |
-| ENOB at 60 MS/s, stretch (*) | >= 7.0 bit | - | - | - | tt 7.59 .. 7.73, ss_cold 4.78 .. 6.72, ff_hot 7.66 .. 7.74 | missed at ss_cold, stretch (model) |
-| model SNDR against the transistors, 64-sample sine | <= 2 dB | 0.11 (48.09 dB transistors, 47.99 dB model) | - | - | - | met (model and extracted core) |
-| core bench residue error (stage_core's own row) | <= 0.5 % | 0.534 | 0.931 | 0.600 | - | missed: pending |
+| ENOB at 40 MS/s, near-Nyquist sine | >= 7.3 bit | - | - | - | tt 7.72 .. 7.76, ss_cold 6.98 .. 7.16, ff_hot 7.67 .. 7.77 | missed at ss_cold: pending (model) |
+| ENOB at 60 MS/s, stretch | >= 7.0 bit | - | - | - | tt 7.72 .. 7.76, ss_cold 4.43 .. 5.95, ff_hot 7.67 .. 7.77 | missed at ss_cold, stretch (model) |
+| model SNDR against the transistors, 64-sample sine | <= 2 dB | 0.44 (49.08 dB transistors, 48.64 dB model) | - | - | - | met (model and extracted core) |
+| core bench residue error (stage_core's own row) | <= 0.5 % | 0.455 | 0.906 | 0.365 | - | missed at ss_cold: pending |
 | DRC, LVS, extraction of stage_core and its blocks | clean | | | | | DRC and extraction clean; LVS clean but for the two cells with the isolbox (tool row) |
 | logic bench, flow | | | | | | not built: pending |
 
 The ENOB row is judged on mismatch samples at each corner (the model's rows have no nominal run). At ss_cold the
-ramp's rate changes with output level on the drawn core (0.34 V/ns just after the preset, 0.19 V/ns at +0.6 V), so
-the overshoot changes with the crossing level: the model puts the INL at -2.9 LSB at the bottom codes there
-(doc/model_records.rst), and with the rate table made flat it gives 7.83 bit. The same error is the residue row's
-miss at ss_cold. On the schematic, before the layout, the transistor rows gave 0.86 / 0.92 / 1.39 LSB, a crossing
-margin of 3.45 / 2.09 / 4.44 ns, 1.63 mW and a residue error of 0.294 / 1.058 / 0.320 %; the drawn core is slower
-and its wiring adds 40 to 90 fF on the summing nodes, outputs and bottom plates (design note 14). The noise figure
-adds the detector over its own noise bandwidth, the ramp's current noise over the detector delay, stage 2 and kT/C,
-each from the extracted blocks (its stretch row, 250 uV, is missed).
+ramp runs faster just after the preset than later (0.28 to 0.31 V/ns at -0.9 V, about 0.21 V/ns mid-span and 0.18
+V/ns at +0.6 V in that run's model bench), so the overshoot changes with the crossing level: the lowest residues,
+which cross soonest after the preset, read high. That is the residue row's miss at ss_cold and the full-scale steps'
+one, where -0.49 V right after +0.49 V puts stage 1's residue at -0.46 V (design notes, "At ss_cold the DAC drove
+the previous code, and the top of the range ran out of time"); the model puts the INL at -0.77 .. +1.47 LSB there
+without mismatch (doc/model_records.rst). On the schematic, before the layout, the transistor rows gave 0.86 / 0.92
+/ 1.39 LSB, a crossing margin of 3.45 / 2.09 / 4.44 ns, 1.63 mW and a residue error of 0.294 / 1.058 / 0.320 %; the
+drawn core is slower and its wiring adds 40 to 90 fF on the summing nodes, outputs and bottom plates (design note
+14). The noise figure adds the detector over its own noise bandwidth, the ramp's current noise over the detector
+delay, stage 2 and kT/C, each from the extracted blocks (its stretch row, 250 uV, is missed).
 
 ![model INL and DNL](doc/model_linearity.png)
 
@@ -101,8 +104,8 @@ each from the extracted blocks (its stretch row, 250 uV, is missed).
 doc/model_linearity.png is written by `make linearity` with doc/model_records.rst (the model at each corner without
 mismatch), doc/stage_core_layout.png by layout/plot.py in `make layout`, and doc/staircase_tt.png by
 scripts/plot_staircase.py from the tt staircase of that CI run (`make sim` writes the same plot to build/).
-Codes of the staircase at tt (16 levels from -0.475 to +0.475 V): 6, 22, 38, 55, 71, 87, 104, 120, 136, 152, 169,
-185, 201, 217, 233, 250 (ideal mid-codes 5.9 .. 249.1).
+Codes of the staircase at tt (16 levels from -0.475 to +0.475 V): 6, 22, 38, 55, 71, 87, 103, 120, 136, 152, 168,
+184, 201, 217, 233, 250 (ideal mid-codes 5.9 .. 249.1).
 
 The full list of rows not met yet, and of the parts of the specification not built yet, is signoff/pending; CI
 prints it on every run.
