@@ -51,6 +51,18 @@ def pin_names(schematic, cell):
     return names
 
 
+def sorted_caps(body):
+    """The subcircuit's body with its wiring capacitors after the other lines (before .ends), sorted by their two
+    nets and value and numbered C0, C1, ... in that order: Magic names and orders them differently from run to run,
+    which moves a simulation's timesteps."""
+    cap = re.compile(r"^C\S*\s")
+    caps = sorted((line.split()[1:] for line in body if cap.match(line)), key=lambda words: (sorted(words[:2]), words))
+    rest = [line for line in body if not cap.match(line)]
+    ends = [line for line in rest if line.lower().startswith(".ends")]
+    return ([line for line in rest if line not in ends] + [" ".join([f"C{k}"] + words) for k, words in enumerate(caps)]
+            + ends)
+
+
 def main(magic, gds, schematic, cell, out):
     lines = []
     for line in Path(magic).read_text().splitlines():
@@ -89,17 +101,7 @@ def main(magic, gds, schematic, cell, out):
 
     lines = lines[:head + 1] + [renamed(line) for line in lines[head + 1:]]
 
-    # Magic names and orders the wiring capacitors differently from run to run, which moves a simulation's
-    # timesteps; they are written sorted by their nets and value, numbered in that order
-    caps = sorted((line for line in lines[head + 1:] if re.match(r"^C\S*\s", line)),
-                  key=lambda line: (sorted(line.split()[1:3]), line.split()[1:]))
-    first = next((k for k, line in enumerate(lines) if re.match(r"^C\S*\s", line)), None)
-    if first is not None:
-        rest = [line for line in lines[head + 1:] if not re.match(r"^C\S*\s", line)]
-        body = [line for line in rest if not line.lower().startswith(".ends")]
-        ends = [line for line in rest if line.lower().startswith(".ends")]
-        numbered = [" ".join([f"C{k}"] + line.split()[1:]) for k, line in enumerate(caps)]
-        lines = lines[:head + 1] + body + numbered + ends
+    lines = lines[:head + 1] + sorted_caps(lines[head + 1:])
 
     bodies = sorted({line.split()[4] for line in lines if re.match(r"^X\S*\s", line) and " sg13_lv_nmos " in line}
                     - {"vss"})

@@ -163,7 +163,7 @@ C {lab_pin.sym} -20 880 0 1 {name=l97 lab=pre}
 C {lab_pin.sym} 20 880 0 0 {name=l98 lab=vss}
 C {lab_pin.sym} 20 850 0 0 {name=l99 lab=preb}
 C {lab_pin.sym} 20 910 0 0 {name=l100 lab=vss}
-T {MPIN: pre inverter pull-down, half of MPIP} 40 820 0 0 0.15 0.15 {}
+T {MPIN: pre inverter pull-down; 4u, half of MPIP, as an NMOS is about twice as strong: MPREP turns on as p2 ends, after the next stage has sampled, which is not the critical edge} 40 820 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 880 0 0 {name=MZIP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 880 0 1 {name=l101 lab=zen}
 C {lab_pin.sym} 280 880 0 0 {name=l102 lab=vdd}
