@@ -52,11 +52,11 @@ def pin_names(schematic, cell):
 
 
 def sorted_caps(body):
-    """The subcircuit's body with its wiring capacitors after the other lines (before .ends), sorted by their two
-    nets and value and numbered C0, C1, ... in that order: Magic names and orders them differently from run to run,
-    which moves a simulation's timesteps."""
+    """The subcircuit's body with its wiring capacitors after the other lines (before .ends), each with its two nets
+    in sorted order, sorted by nets and value and numbered C0, C1, ... in that order: Magic names and orders them, and
+    the nets within each, differently from run to run, which moves a simulation's timesteps."""
     cap = re.compile(r"^C\S*\s")
-    caps = sorted((line.split()[1:] for line in body if cap.match(line)), key=lambda words: (sorted(words[:2]), words))
+    caps = sorted(sorted(line.split()[1:3]) + line.split()[3:] for line in body if cap.match(line))
     rest = [line for line in body if not cap.match(line)]
     ends = [line for line in rest if line.lower().startswith(".ends")]
     return ([line for line in rest if line not in ends] + [" ".join([f"C{k}"] + words) for k, words in enumerate(caps)]
