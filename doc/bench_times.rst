@@ -159,5 +159,8 @@ In the clean-clone CI run of the README's results table each run took 925 to 1,2
 150 CPU-minutes in all. That run took 4,456 s of wall time and 410 CPU-minutes on this 8-core machine
 (the planted-fault runs of an earlier CI run ran beside its first 16 minutes). The sign-off started
 the 64-sample sine 28 minutes in, after the staircase, residue and model runs and beside the steps bench; it ran 2,420 s, and the
-offset-unit fault's 15 model runs came after it, so these two set the wall time. The 200 CPU-minute budget is
+offset-unit fault's 15 model runs came after it, so these two set the wall time. A second clean-clone CI run, of
+the commit after it (the capacitors' nets sorted too; the same figures), ran alone on the machine: 3,205 s of wall
+time and 290 CPU-minutes, the adc sign-off 2,699 s for its rows and 481 s for the fault. So the same work cost about
+40 % more CPU time beside other runs, and the budgets should be read from runs alone. The 200 CPU-minute budget is
 missed by more than before (signoff/pending, cpu_budget).

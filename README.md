@@ -58,8 +58,10 @@ through 0.2 ohm, and 3 fF on every comparator output.
 
 Run: `bash .ci/run` on a clean clone of the commit "Benches: sources ramp over 3 ns at power-up; the own extraction
 writes its capacitors in a fixed order" (2026-12-21, an empty HOME, this project's 8-core machine; 4,456 s of wall
-time, 410 CPU-minutes), last lines SIGNOFF OPEN for adc and for stage_core: every item that fails stands in
-signoff/pending. The rows marked (own) are the project's, on its steps bench: a second staircase of 16 levels from
+time, 410 CPU-minutes, with an earlier CI run's planted-fault runs beside its first 16 minutes), last lines SIGNOFF
+OPEN for adc and for stage_core: every item that fails stands in signoff/pending. A second clean-clone CI run, of
+the commit "Own extraction: each capacitor's two nets in sorted order too", alone on the machine, gave every figure
+below the same, the same verdicts, 3,205 s of wall time and 290 CPU-minutes. The rows marked (own) are the project's, on its steps bench: a second staircase of 16 levels from
 +0.49 V down in 62.5 mV steps, which reaches the top of stage 1's redundancy range, and ten full-scale levels of
 alternating sign, one a conversion (+0.49, -0.49, +0.45, -0.40, +0.49, -0.30, +0.40, -0.49, +0.30, -0.45 V), each
 level applied 5 ns before its track phase starts.
